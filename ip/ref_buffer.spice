@@ -1,4 +1,4 @@
-* ref_buffer: super class-AB reference buffer, non-inverting gain 1.142 set by an rppd divider
+* ref_buffer: super class-AB reference buffer, non-inverting gain 1.148 set by an rppd divider
 * Class-AB input pair of cross-coupled cascoded flipped-voltage followers (CFVF), adaptively
 * biased PMOS load at x and adaptively biased tail (the FVF sinks m2a, m2b) mirrored with
 * factors B = 8 and B/2 into a cascoded output branch whose cascode gates follow x and da
@@ -54,9 +54,40 @@ XCBP x vcp0 cap_cmim w=25.8u l=25.8u                 ; Cbat 1 pF, pole 160 kHz
 XRLN vcn vcn0 avss rhigh w=0.5u l=338u               ; R_large 1 MOhm
 XCBN da vcn0 cap_cmim w=25.8u l=25.8u                ; Cbat 1 pF
 
-* gain divider, 2 uA: (R_up + R_low)/R_low = 1.200/V0
-XRUP fb tap avss rppd w=0.5u l=145u                  ; R_up, 74.8 kOhm
-XRLO tap avss avss rppd w=0.5u l=1020u               ; R_low, 525 kOhm
+* gain divider, 2 uA, in 31 equal rppd units of 19.3 kOhm so that the layout can interleave them.
+* The gain 1 + 4/27 = 1.1481 sits above 1.200/V0 by the loop's static error (tap 4.2 mV below
+* inp at 27 C), so that the trim leaves the core at its zero-TC level.
+XRUP1 fb up1 avss rppd w=0.5u l=37.5u          ; R_up, 4 units
+XRUP2 up1 up2 avss rppd w=0.5u l=37.5u          ; R_up unit
+XRUP3 up2 up3 avss rppd w=0.5u l=37.5u          ; R_up unit
+XRUP4 up3 tap avss rppd w=0.5u l=37.5u          ; R_up unit
+XRLO1 tap lo1 avss rppd w=0.5u l=37.5u         ; R_low, 27 units
+XRLO2 lo1 lo2 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO3 lo2 lo3 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO4 lo3 lo4 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO5 lo4 lo5 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO6 lo5 lo6 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO7 lo6 lo7 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO8 lo7 lo8 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO9 lo8 lo9 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO10 lo9 lo10 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO11 lo10 lo11 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO12 lo11 lo12 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO13 lo12 lo13 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO14 lo13 lo14 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO15 lo14 lo15 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO16 lo15 lo16 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO17 lo16 lo17 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO18 lo17 lo18 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO19 lo18 lo19 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO20 lo19 lo20 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO21 lo20 lo21 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO22 lo21 lo22 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO23 lo22 lo23 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO24 lo23 lo24 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO25 lo24 lo25 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO26 lo25 lo26 avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO27 lo26 avss avss rppd w=0.5u l=37.5u         ; R_low unit
 XCUP fb tap cap_cmim w=51.6u l=51.6u                 ; 4 pF: divider pole and zero near 0.5 MHz, flat at crossover
 
 * force pair, PMOS, on only while force_hv is high. Tail 160 uA, output mirrors 4 times each side:

@@ -53,8 +53,10 @@ XMNA9 vout_on force_hv avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; NOR4 pull-do
 XMPB3 vout_off vout_on avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; gate driver for small switches
 XMNB3 vout_off vout_on avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; gate driver for small switches
 
-* Break-before-make between the vbgf and force paths. Each NOR waits for the delayed
-* state of the other path, taken after its own gate drivers, so neither can close early.
+* Break-before-make between the vbgf and force paths. Each path opens on the undelayed edge
+* and closes only on a delayed copy of it. Both delays are fed forward from force_hv and force_n
+* with no path through the other side's gates, because a cross-coupled pair forms a latch that
+* resolves regeneratively while AVDD rises through the thresholds.
 XMPC1 normal_pa force_hv avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; NOR2 stack, speed uncritical
 XMPC2 normal_on force_late normal_pa avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; NOR2 stack, speed uncritical
 XMNC1 normal_on force_hv avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; NOR2 pull-down, speed uncritical
@@ -63,22 +65,22 @@ XMPD1 normal_off normal_on avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; gate driver
 XMND5 normal_off normal_on avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; gate driver for small switches
 
 XMPC3 force_pa force_n avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; NOR2 stack, speed uncritical
-XMPC4 force_on normal_late force_pa avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; NOR2 stack, speed uncritical
+XMPC4 force_on release_late force_pa avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; NOR2 stack, speed uncritical
 XMNC3 force_on force_n avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; NOR2 pull-down, speed uncritical
-XMNC4 force_on normal_late avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; NOR2 pull-down, speed uncritical
+XMNC4 force_on release_late avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; NOR2 pull-down, speed uncritical
 XMPD2 force_off force_on avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; gate driver for small switches
 XMND6 force_off force_on avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; gate driver for small switches
 
-* dead-time delays
-XMPE1 normal_delay1 normal_off avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
-XMNE1 normal_delay1 normal_off avss avss sg13_hv_nmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
-XMPE2 normal_delay2 normal_delay1 avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
-XMNE2 normal_delay2 normal_delay1 avss avss sg13_hv_nmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
-XMPE3 normal_late normal_delay2 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; restores a sharp edge
-XMNE3 normal_late normal_delay2 avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; restores a sharp edge
+* dead-time delays: force_late is force_hv and release_late is force_n, each about 20 ns late
+XMPE1 release_delay1 force_hv avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
+XMNE1 release_delay1 force_hv avss avss sg13_hv_nmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
+XMPE2 release_delay2 release_delay1 avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
+XMNE2 release_delay2 release_delay1 avss avss sg13_hv_nmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
+XMPE3 release_late release_delay2 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; restores a sharp edge
+XMNE3 release_late release_delay2 avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; restores a sharp edge
 
-XMPE4 force_delay1 force_off avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
-XMNE4 force_delay1 force_off avss avss sg13_hv_nmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
+XMPE4 force_delay1 force_n avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
+XMNE4 force_delay1 force_n avss avss sg13_hv_nmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
 XMPE5 force_delay2 force_delay1 avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
 XMNE5 force_delay2 force_delay1 avss avss sg13_hv_nmos w=0.5u l=8u ng=1 ; long gate for about 10 ns each stage
 XMPE6 force_late force_delay2 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; restores a sharp edge
@@ -94,13 +96,18 @@ XMPF1 bufin force_off force_mid avdd sg13_hv_pmos w=2u l=0.4u ng=1 ; 1.6 V end o
 XMNF2 force_mid force_on atest avss sg13_hv_nmos w=1u l=1u ng=1    ; long to cut leakage to a grounded atest
 XMPF2 force_mid force_off atest avdd sg13_hv_pmos w=2u l=0.4u ng=1 ; 1.6 V end of the force range at ss
 XMNF3 force_mid force_off vbgf avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; holds only leakage
+XCMF force_mid avss cap_cmim w=5.8u l=5.8u ; 50 fF, see below
 
-* Observe vbg, middle node at vbgf while open
+* Observe vbg, middle node at vbgf while open. Each middle node carries 50 fF, because with the
+* switches' junctions alone it floats while AVDD is below the thresholds, is charged by gate
+* coupling and then snaps to its level in picoseconds when the logic resolves; ngspice stops on
+* that edge at the slow corner ("timestep too small").
 XMNV1 vbg vbg_on vbg_mid avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; small, a 1 GOhm meter needs no low Ron
 XMPV1 vbg vbg_off vbg_mid avdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; small, a 1 GOhm meter needs no low Ron
 XMNV2 vbg_mid vbg_on atest avss sg13_hv_nmos w=0.5u l=1u ng=1  ; long to cut leakage to a grounded atest
 XMPV2 vbg_mid vbg_off atest avdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; small, a 1 GOhm meter needs no low Ron
 XMNV3 vbg_mid vbg_off vbgf avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; holds only leakage
+XCMV vbg_mid avss cap_cmim w=5.8u l=5.8u ; 50 fF
 
 * Observe vptat, middle node at vbgf while open
 XMNP1 vptat ptat_on ptat_mid avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; small, a 1 GOhm meter needs no low Ron
@@ -108,6 +115,7 @@ XMPP1 vptat ptat_off ptat_mid avdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; small, a 1 
 XMNP2 ptat_mid ptat_on atest avss sg13_hv_nmos w=0.5u l=1u ng=1 ; long to cut leakage to a grounded atest
 XMPP2 ptat_mid ptat_off atest avdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; small, a 1 GOhm meter needs no low Ron
 XMNP3 ptat_mid ptat_off vbgf avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; holds only leakage
+XCMP ptat_mid avss cap_cmim w=5.8u l=5.8u ; 50 fF
 
 * Observe vout. The buffer drives vout, so this middle node goes to avss and its leakage stays off vbgf.
 XMNO1 vout vout_on vout_mid avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; small, a 1 GOhm meter needs no low Ron
@@ -115,4 +123,5 @@ XMPO1 vout vout_off vout_mid avdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; small, a 1 G
 XMNO2 vout_mid vout_on atest avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; small, a 1 GOhm meter needs no low Ron
 XMPO2 vout_mid vout_off atest avdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; small, a 1 GOhm meter needs no low Ron
 XMNO3 vout_mid vout_off avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; holds only leakage
+XCMO vout_mid avss cap_cmim w=5.8u l=5.8u ; 50 fF
 .ends test_mux

@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all kick test pytest signoff netlists core-sweep nodesets clean
+.PHONY: all kick test pytest signoff netlists core-sweep layout clean
 
 all: kick
 
@@ -24,22 +24,15 @@ signoff:
 
 test: pytest signoff
 
+# the drawn buffer, from the kit's PCells; the script reads its sizes from ip/ref_buffer.spice
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	$(KLAYOUT_PYTHON) layout/ref_buffer.py build/layout/ref_buffer.gds
+
 # one-off temperature sweep of the core topology (DR-1), typical models
 core-sweep:
 	tools/kit_run.sh build/core_sweep benches/core_sweep.sp tt typ 27 3.3 1.2
 	grep RESULT build/core_sweep/run.log
-
-# operating-point guesses for the benches, from the last point of a settle run at each corner,
-# in force mode, and with typical models at both ends of temperature and supply
-SETTLES := typical:tt:typ:27:3.3:1.2:0 slow:ss:wcs:-40:3.0:1.08:0 fast:ff:bcs:125:3.6:1.32:0 \
-  force:tt:typ:27:3.3:1.2:1 cold:tt:typ:-40:3.3:1.2:0 hot:tt:typ:125:3.3:1.2:0 \
-  low:tt:typ:27:3.0:1.2:0 high:tt:typ:27:3.6:1.2:0
-nodesets:
-	for s in $(SETTLES); do \
-	  IFS=: read name mos rc temp vdd dvdd fmode <<< "$$s"; \
-	  tools/kit_run.sh build/settle/$$name benches/settle.sp $$mos $$rc $$temp $$vdd $$dvdd fmode=$$fmode || exit 1; \
-	done
-	$(PYTHON) tools/nodesets.py $(foreach s,typical slow fast force cold hot low high,build/settle/$(s)/settle.raw) benches
 
 clean:
 	rm -rf build

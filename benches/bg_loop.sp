@@ -22,15 +22,15 @@ XTRIM trim_hi trim_lo trim0 trim1 trim2 trim3 trim4 0 bg_trim
 XBUFDIODE ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=4u ng=1
 XWIBUF ib_buf 0 cparasitic c=30f
 
-* starting guesses for the operating point, vg on both sides of the probe
-.param force_guess=0
-.include core_nodeset.inc
-
 * Tian probe: x is the amplifier side, y the gates' side
 VPROBE vg vga DC 0 AC 0
 IPROBE 0 vga DC 0 AC 0
 
 .control
+* Every operating point is a 200 us transient from zero at full supply, with no Newton, gmin or
+* source stepping first, because those settle the bandgap in no true state. The printed levels
+* show the state reached.
+optran 0 0 0 100n 200u 0
 save vga vg vbg vprobe#branch
 let pm_deg = 0
 let crossover_khz = 0

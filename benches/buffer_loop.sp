@@ -1,4 +1,4 @@
-buffer_loop: reference buffer loop gain by a Tian probe between out and fb, bias from bg_core
+buffer_loop: reference buffer loop gain by a Tian probe between out and fb, bias from bg_core, normal mode
 .include ../ip/bg_core.spice
 .include ../ip/bg_erramp.spice
 .include ../ip/bg_startup.spice
@@ -7,7 +7,7 @@ buffer_loop: reference buffer loop gain by a Tian probe between out and fb, bias
 .include ../ip/ref_buffer.spice
 
 * cw sets the decoupling: 129.1u is 25 pF, 134.2u is 27 pF (DAC connected)
-.param cw=129.1u fmode=0 vtest=1.2
+.param cw=129.1u fmode=0 vtest=1.05
 
 VAVDD avdd_src 0 {vdd}
 RAVDD avdd_src avdd 1
@@ -43,14 +43,6 @@ XWBUFIN bufin 0 cparasitic c=40f
 XWVOUT out 0 cparasitic c=80f
 XCDEC out 0 cap_cmim w={cw} l={cw}
 
-.param force_guess={fmode}
-.include core_nodeset.inc
-.include buffer_nodeset.inc
-.include mux_nodeset.inc
-.nodeset v(out)={1.195 + (1.1425*vtest - 1.195)*force_guess} v(fb)={1.195 + (1.1425*vtest - 1.195)*force_guess}
-.nodeset v(bufin)={1.05 + (vtest - 1.05)*force_guess} v(xbuf.tap)={1.046 + (vtest - 1.046)*force_guess}
-.nodeset v(xbuf.ft)={1.051 + (vtest + 1.03 - 1.051)*force_guess}
-
 * Tian probe: x is the buffer's output side, y the divider's side
 VPROBE fb out DC 0 AC 0
 IPROBE 0 out DC 0 AC 0
@@ -60,42 +52,23 @@ save out fb vprobe#branch xbuf.tap
 let pm_deg = 180
 let aol_db = 0
 let gbw_mhz = 0
-let pm_force_deg = 180
+let vout_v = 0
 let pm_now = 0
 let aol_now = 0
-let gbw_now = 0
 let beta = 0
-let cw_now = 129.1u
-let vt_now = 0
 * the first injection's node voltages live here, beside the results
 let vx = 0
 let vy = 0
 
-* one loop-gain measurement: op, then voltage and current injection
-* force runs 4 and 5 step ATEST from the run before without a reset: Newton follows
-* the operating point from 0.8 V, where it finds it from the guesses
-foreach run 1 2 3 4 5
-  if $run = 1
-    alterparam cw=129.1u
-    alterparam fmode=0
-    reset
-  end
-  if $run = 2
-    alterparam cw=134.2u
-    reset
-  end
-  if $run = 3
-    alterparam cw=129.1u
-    alterparam fmode=1
-    alterparam vtest=0.8
-    reset
-  end
-  if $run = 4
-    alter VTEST dc=1.2
-  end
-  if $run = 5
-    alter VTEST dc=1.6
-  end
+* loop gain into 25 pF, then 27 pF with the DAC connected
+foreach cw 129.1u 134.2u
+  alterparam cw=$cw
+  reset
+  * every operating point a 200 us transient from zero at full supply, as reset drops optran
+  optran 0 0 0 100n 200u 0
+  op
+  let vout_v = v(out)
+  print vout_v
   alter @vprobe[acmag]=1
   alter @iprobe[acmag]=0
   ac dec 20 10 1g
@@ -118,23 +91,16 @@ foreach run 1 2 3 4 5
   meas ac fu when aol=0 fall=1
   let pm_now = 180 + phase_c
   let aol_now = aol[0]
-  let gbw_now = fu/1e6
-  echo run $run beta $&beta pm $&pm_now aol $&aol_now gbw $&gbw_now crossover $&fc
-  if $run < 3
-    if pm_now < pm_deg
-      let pm_deg = pm_now
-    end
-    if $run = 1
-      let aol_db = aol_now
-      let gbw_mhz = gbw_now
-    end
-  else
-    if pm_now < pm_force_deg
-      let pm_force_deg = pm_now
-    end
+  echo decoupling $cw beta $&beta pm $&pm_now aol $&aol_now crossover $&fc
+  if pm_now < pm_deg
+    let pm_deg = pm_now
+  end
+  if aol_db = 0
+    let aol_db = aol_now
+    let gbw_mhz = fu/1e6
   end
   destroy all
 end
-print pm_deg aol_db gbw_mhz pm_force_deg
+print pm_deg aol_db gbw_mhz
 .endc
 .end

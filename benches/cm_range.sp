@@ -28,27 +28,27 @@ RINP window_src window_in 1k
 XBUF avdd 0 window_in window_out window_out ib_buf 0 ref_buffer
 XWDEC window_out 0 cap_cmim w=129.1u l=129.1u
 
-* force mode through the macro, ATEST from the tester through 1 kOhm: FORCE rises at 5 us with
-* ATEST preset near bufin, ATEST goes to 0.8 V, then ramps to 1.6 V at 4 mV/us, slow against the loop
+* force mode through the macro, ATEST from the tester through 1 kOhm: the tester starts at 0 V,
+* because a driven ATEST back-powers AVDD through the mux's PMOS junctions in the transient
+* operating point from zero, and ngspice stops on it at the slow corner. ATEST is preset near bufin
+* by 3 us, FORCE rises at 5 us, ATEST goes to 0.8 V, then ramps to 1.6 V at 4 mV/us, slow
+* against the loop
 VSEL sel_low 0 0
 RSV sel_low sel_vbg 1k
 RSP sel_low sel_ptat 1k
 RSO sel_low sel_vout 1k
 VFORCE force_src 0 PWL(0 0 5u 0 5.003u {dvdd})
 RSF force_src force 1k
-VTEST atest_src 0 PWL(0 1.05 10u 1.05 15u 0.8 20u 0.8 220u 1.6)
+VTEST atest_src 0 PWL(0 0 3u 1.05 10u 1.05 15u 0.8 20u 0.8 220u 1.6)
 RTEST atest_src atest 1k
 XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 sel_vbg sel_ptat sel_vout force misabref
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
-* operating-point guesses for both copies
-.param force_guess=0
-.include core_nodeset.inc
-.include buffer_nodeset.inc
-.include macro_nodeset.inc
-.nodeset v(window_in)=1.04 v(window_out)=1.19
-
 .control
+* Every operating point is a 200 us transient from zero at full supply, with no Newton, gmin or
+* source stepping first, because those settle the bandgap in no true state. The printed levels
+* show the state reached.
+optran 0 0 0 100n 200u 0
 save v(window_in) v(window_out) v(vbgf) v(vout) v(atest)
 let v0 = 0
 let window_low_v = 0
@@ -59,7 +59,6 @@ let gain_dc = 0
 let gain_v0 = 0
 
 * normal-mode window around the core's own voltage, swept from the working point outwards
-* (each sweep starts where the operating-point guesses hold)
 dc VINP 1.04 2.0 0.005
 let v0 = v(vbgf)[0]
 let v_in = v(window_in)

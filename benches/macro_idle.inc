@@ -20,6 +20,4 @@ RSO sel_low sel_vout 1k
 RSF sel_low force 1k
 
 XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 sel_vbg sel_ptat sel_vout force misabref
-.param force_guess=0
-.include macro_nodeset.inc
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u

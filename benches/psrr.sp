@@ -8,6 +8,10 @@ RMETER atest 0 1G
 .include macro_idle.inc
 
 .control
+* Every operating point is a 200 us transient from zero at full supply, with no Newton, gmin or
+* source stepping first, because those settle the bandgap in no true state. The printed levels
+* show the state reached.
+optran 0 0 0 100n 200u 0
 save v(vout) v(xdut.vbg)
 let vout_v = 0
 let vbg_v = 0

@@ -10,8 +10,8 @@ startup: whole macro from an AVDD ramp, DVDD after AVDD and DVDD first
 * order 0: DVDD ramps once AVDD is up, selects driven low
 * order 1: DVDD is up before AVDD starts, selects left floating
 .param ramp=10u order=0
-.param avdd_start={order*10u}
-.param dvdd_start={(1-order)*(ramp+5u)}
+.param avdd_start={1n + order*10u}
+.param dvdd_start={1n + (1-order)*(ramp+5u)}
 .param select_r={1k + order*1G}
 .csparam ramp={ramp}
 
@@ -55,6 +55,13 @@ while order < 2
     reset
   end
   tran 10n $&tstop 0 $&tmax uic
+
+  * a run that stopped early gives no figure, so signoff finds the value missing
+  let tlast = time[length(time) - 1]
+  if tlast < tstop*0.999
+    echo startup run $&order stopped at $&tlast s of $&tstop s
+    quit 1
+  end
   let vfinal = v(vout)[length(v(vout)) - 1]
   let outside = abs(v(vout) - vfinal) gt 0.01*vfinal
   let settle_us = (vecmax(time*outside) - order*10u)*1e6

@@ -38,12 +38,11 @@ RTEST atest_src atest 1k
 XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 sel_vbg sel_ptat sel_vout force misabref
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
-.param force_guess=0
-.include macro_nodeset.inc
-
 .control
-* Each operating point starts from the generated guesses; tguess moves them along the
-* temperature curve to the next point's temperature.
+* Every operating point is a 200 us transient from zero at full supply, with no Newton, gmin or
+* source stepping first, because those settle the bandgap in no true state. reset drops the
+* setting, so optran follows every reset. The printed levels show the state reached.
+optran 0 0 0 100n 200u 0
 save v(vout) v(avdd_src)
 let trim_code = 16
 let step = 0
@@ -55,6 +54,7 @@ let vout_hi = 0
 let vout_min = 10
 let vout_max = 0
 let vout_trimmed_v = 0
+let vout_temp_v = 0
 let tc_ppm_per_c = 0
 let trial = 0
 let rest = 0
@@ -64,7 +64,6 @@ let b2 = 0
 let b3 = 0
 let b4 = 0
 
-alterparam tguess=27
 option temp=27
 
 * Successive approximation: VOUT falls as the code rises (a high bit bypasses its segment), so
@@ -102,6 +101,7 @@ while step <= 8
   alterparam b1=$&b1
   alterparam b0=$&b0
   reset
+  optran 0 0 0 100n 200u 0
   option temp=27
   op
   let level = v(vout)
@@ -126,11 +126,13 @@ end
 
 * the chosen code from -40 to 125 C
 foreach t 27 -40 -25 -10 5 20 35 50 65 80 95 110 125
-  alterparam tguess=$t
   reset
+  optran 0 0 0 100n 200u 0
   option temp=$t
   op
   let level = v(vout)
+  let vout_temp_v = level
+  print vout_temp_v
   if level < vout_min
     let vout_min = level
   end

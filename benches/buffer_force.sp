@@ -1,0 +1,102 @@
+buffer_force: reference buffer loop gain in force mode by a Tian probe between out and fb
+.include ../ip/bg_core.spice
+.include ../ip/bg_erramp.spice
+.include ../ip/bg_startup.spice
+.include ../ip/bg_trim.spice
+.include ../ip/test_mux.spice
+.include ../ip/ref_buffer.spice
+
+* cw sets the decoupling: 129.1u is 25 pF, 134.2u is 27 pF (DAC connected)
+.param cw=129.1u fmode=1 vtest=0.8
+
+VAVDD avdd_src 0 {vdd}
+RAVDD avdd_src avdd 1
+VDVDD dvdd_src 0 {dvdd}
+RDVDD dvdd_src dvdd 1
+
+RT4 avdd trim4 10k
+RT3 trim3 0 10k
+RT2 trim2 0 10k
+RT1 trim1 0 10k
+RT0 trim0 0 10k
+
+* selects from DVDD-level drivers; force follows fmode
+VSEL sel_low 0 0
+RSV sel_low sel_vbg 1k
+RSP sel_low sel_ptat 1k
+RSO sel_low sel_vout 1k
+VFORCE force_src 0 {fmode*dvdd}
+RSF force_src force 1k
+
+* tester drives ATEST through its source resistance
+VTEST atest_src 0 {vtest}
+RTEST atest_src atest 100
+
+* the macro's instances, with the buffer's fb opened for the probe
+XCORE avdd 0 vg va vb vbg vbgf vptat trim_hi trim_lo ib_ea ib_buf bg_core
+XAMP avdd 0 vb va vg ib_ea bg_erramp
+XSTART avdd 0 vg bg_startup
+XTRIM trim_hi trim_lo trim0 trim1 trim2 trim3 trim4 0 bg_trim
+XMUX avdd 0 dvdd vbg vptat vbgf out bufin atest sel_vbg sel_ptat sel_vout force force_hv test_mux
+XBUF avdd 0 bufin out fb ib_buf force_hv ref_buffer
+XWBUFIN bufin 0 cparasitic c=40f
+XWVOUT out 0 cparasitic c=80f
+XCDEC out 0 cap_cmim w={cw} l={cw}
+
+* Tian probe: x is the buffer's output side, y the divider's side
+VPROBE fb out DC 0 AC 0
+IPROBE 0 out DC 0 AC 0
+
+.control
+save out fb vprobe#branch xbuf.tap
+let pm_deg = 180
+let vout_error_mv = 0
+let pm_now = 0
+let beta = 0
+let vx = 0
+let vy = 0
+
+* loop gain into 25 pF with the tester forcing ATEST at each end and the middle of the range
+* The first operating point is a 200 us transient from zero at full supply, with no Newton, gmin
+* or source stepping first. From zero that transient fails with the tester at 1.2 V or more, so
+* the later points start Newton from the point before and keep the transient as a fallback.
+foreach vtest 0.8 1.2 1.6
+  if $vtest = 0.8
+    alterparam vtest=0.8
+    reset
+    optran 0 0 0 100n 200u 0
+  else
+    alter VTEST dc=$vtest
+    optran 1 0 0 100n 200u 0
+  end
+  op
+  * VOUT against the divider's gain times ATEST, so that a force pair left off fails
+  let vout_error_mv = 1000*abs(v(out) - v(out)/v(xbuf.tap)*$vtest)
+  print vout_error_mv
+  alter @vprobe[acmag]=1
+  alter @iprobe[acmag]=0
+  ac dec 20 10 1g
+  let vy = v(fb)
+  let vx = v(out)
+  let beta = real(v(xbuf.tap)[0]/v(fb)[0])
+  alter @vprobe[acmag]=0
+  alter @iprobe[acmag]=1
+  ac dec 20 10 1g
+  let tv = -vx/vy
+  let iy = -i(vprobe)
+  let ti = -(iy - 1)/iy
+  let loop = (tv*ti - 1)/(2 + tv + ti)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac fc when loop_db=0 fall=1
+  meas ac phase_c find loop_deg at=fc
+  let pm_now = 180 + phase_c
+  echo atest $vtest beta $&beta pm $&pm_now crossover $&fc
+  if pm_now < pm_deg
+    let pm_deg = pm_now
+  end
+  destroy all
+end
+print pm_deg
+.endc
+.end

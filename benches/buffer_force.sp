@@ -9,10 +9,13 @@ buffer_force: reference buffer loop gain in force mode by a Tian probe between o
 * cw sets the decoupling: 129.1u is 25 pF, 134.2u is 27 pF (DAC connected)
 .param cw=129.1u fmode=1 vtest=0.8
 
+* supplies through 10 ohm into 1 uF, so that the transient operating point sees a 10 us ramp
 VAVDD avdd_src 0 {vdd}
-RAVDD avdd_src avdd 1
+RAVDD avdd_src avdd 10
+CAVDD avdd 0 1u
 VDVDD dvdd_src 0 {dvdd}
-RDVDD dvdd_src dvdd 1
+RDVDD dvdd_src dvdd 10
+CDVDD dvdd 0 1u
 
 RT4 avdd trim4 10k
 RT3 trim3 0 10k
@@ -31,6 +34,7 @@ RSF force_src force 1k
 * tester drives ATEST through its source resistance
 VTEST atest_src 0 {vtest}
 RTEST atest_src atest 100
+CTEST atest 0 100n
 
 * the macro's instances, with the buffer's fb opened for the probe
 XCORE avdd 0 vg va vb vbg vbgf vptat trim_hi trim_lo ib_ea ib_buf bg_core
@@ -57,18 +61,11 @@ let vx = 0
 let vy = 0
 
 * loop gain into 25 pF with the tester forcing ATEST at each end and the middle of the range
-* The first operating point is a 200 us transient from zero at full supply, with no Newton, gmin
-* or source stepping first. From zero that transient fails with the tester at 1.2 V or more, so
-* the later points start Newton from the point before and keep the transient as a fallback.
+* each operating point is a 200 us transient from zero, with no Newton, gmin or source stepping first
 foreach vtest 0.8 1.2 1.6
-  if $vtest = 0.8
-    alterparam vtest=0.8
-    reset
-    optran 0 0 0 100n 200u 0
-  else
-    alter VTEST dc=$vtest
-    optran 1 0 0 100n 200u 0
-  end
+  alterparam vtest=$vtest
+  reset
+  optran 0 0 0 100n 200u 0
   op
   * VOUT against the divider's gain times ATEST, so that a force pair left off fails
   let vout_error_mv = 1000*abs(v(out) - v(out)/v(xbuf.tap)*$vtest)

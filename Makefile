@@ -16,7 +16,7 @@ netlists:
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log; \
 	  test $${PIPESTATUS[0]} -eq 0 || status=1; \

@@ -4,8 +4,10 @@ bg_loop: bandgap loop gain at vg by a Tian probe between bg_erramp and the core'
 .include ../ip/bg_startup.spice
 .include ../ip/bg_trim.spice
 
+* supplies through 10 ohm into 1 uF, so that the transient operating point sees a 10 us ramp
 VAVDD avdd_src 0 {vdd}
-RAVDD avdd_src avdd 1
+RAVDD avdd_src avdd 10
+CAVDD avdd 0 1u
 
 * code 16, trim pins driven from AVDD and ground through the fuse drivers' resistance
 RT4 avdd trim4 10k

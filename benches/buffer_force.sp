@@ -65,7 +65,7 @@ let vy = 0
 foreach vtest 0.8 1.2 1.6
   alterparam vtest=$vtest
   reset
-  optran 0 0 0 100n 200u 0
+  optran 0 0 0 10n 200u 0
   op
   * VOUT against the divider's gain times ATEST, so that a force pair left off fails
   let vout_error_mv = 1000*abs(v(out) - v(out)/v(xbuf.tap)*$vtest)

@@ -9,10 +9,13 @@ buffer_loop: reference buffer loop gain by a Tian probe between out and fb, bias
 * cw sets the decoupling: 129.1u is 25 pF, 134.2u is 27 pF (DAC connected)
 .param cw=129.1u fmode=0 vtest=1.05
 
+* supplies through 10 ohm into 1 uF, so that the transient operating point sees a 10 us ramp
 VAVDD avdd_src 0 {vdd}
-RAVDD avdd_src avdd 1
+RAVDD avdd_src avdd 10
+CAVDD avdd 0 1u
 VDVDD dvdd_src 0 {dvdd}
-RDVDD dvdd_src dvdd 1
+RDVDD dvdd_src dvdd 10
+CDVDD dvdd 0 1u
 
 RT4 avdd trim4 10k
 RT3 trim3 0 10k

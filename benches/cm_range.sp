@@ -7,10 +7,13 @@ cm_range: buffer input window with the force pair off, and force-mode tracking t
 .include ../ip/ref_buffer.spice
 .include ../ip/misabref.spice
 
+* supplies through 10 ohm into 1 uF, so that the transient operating point sees a 10 us ramp
 VAVDD avdd_src 0 {vdd}
-RAVDD avdd_src avdd 1
+RAVDD avdd_src avdd 10
+CAVDD avdd 0 1u
 VDVDD dvdd_src 0 {dvdd}
-RDVDD dvdd_src dvdd 1
+RDVDD dvdd_src dvdd 10
+CDVDD dvdd 0 1u
 
 RT4 avdd trim4 10k
 RT3 trim3 0 10k

@@ -1,8 +1,11 @@
 noise: output noise of the macro from 10 Hz to 1 MHz, and the resistors' thermal noise
+* supplies through 10 ohm into 1 uF, so that the transient operating point sees a 10 us ramp
 VAVDD avdd_src 0 DC {vdd} AC 1
-RAVDD avdd_src avdd 1
+RAVDD avdd_src avdd 10
+CAVDD avdd 0 1u
 VDVDD dvdd_src 0 {dvdd}
-RDVDD dvdd_src dvdd 1
+RDVDD dvdd_src dvdd 10
+CDVDD dvdd 0 1u
 RMETER atest 0 1G
 
 .include macro_idle.inc

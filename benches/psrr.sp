@@ -1,8 +1,11 @@
 psrr: AVDD ripple to vbg and to VOUT, one AC run
+* supplies through 10 ohm into 1 uF, so that the transient operating point sees a 10 us ramp
 VAVDD avdd_src 0 DC {vdd} AC 1
-RAVDD avdd_src avdd 1
+RAVDD avdd_src avdd 10
+CAVDD avdd 0 1u
 VDVDD dvdd_src 0 {dvdd}
-RDVDD dvdd_src dvdd 1
+RDVDD dvdd_src dvdd 10
+CDVDD dvdd 0 1u
 RMETER atest 0 1G
 
 .include macro_idle.inc
@@ -12,7 +15,7 @@ RMETER atest 0 1G
 * source stepping first, because those settle the bandgap in no true state. The printed levels
 * show the state reached.
 optran 0 0 0 100n 200u 0
-save v(vout) v(xdut.vbg)
+save v(vout) v(xdut.vbg) v(avdd)
 let vout_v = 0
 let vbg_v = 0
 let psrr_10k_db = 0
@@ -21,8 +24,11 @@ op
 let vout_v = v(vout)
 let vbg_v = v(xdut.vbg)
 ac dec 20 100 10meg
-meas ac vout_ripple_db find vdb(vout) at=10k
-meas ac vbg_ripple_db find vdb(xdut.vbg) at=10k
+* ripple against AVDD at the pins, past the supply's RC pole at 16 kHz
+let vout_gain_db = vdb(vout) - vdb(avdd)
+let vbg_gain_db = vdb(xdut.vbg) - vdb(avdd)
+meas ac vout_ripple_db find vout_gain_db at=10k
+meas ac vbg_ripple_db find vbg_gain_db at=10k
 let psrr_10k_db = -vout_ripple_db
 let psrr_vbg_10k_db = -vbg_ripple_db
 print vout_v vbg_v psrr_10k_db psrr_vbg_10k_db

@@ -9,10 +9,13 @@ tc_trim: one-point trim at 27 C for 1.200 V at VOUT, then -40 to 125 C
 
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 
+* supplies through 10 ohm into 1 uF, so that the transient operating point sees a 10 us ramp
 VAVDD avdd_src 0 {vdd}
-RAVDD avdd_src avdd 1
+RAVDD avdd_src avdd 10
+CAVDD avdd 0 1u
 VDVDD dvdd_src 0 {dvdd}
-RDVDD dvdd_src dvdd 1
+RDVDD dvdd_src dvdd 10
+CDVDD dvdd 0 1u
 
 VT0 trim0_src 0 {b0*vdd}
 RT0 trim0_src trim0 10k

@@ -57,10 +57,12 @@ XMNB3 vout_off vout_on avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; gate driver 
 * and closes only on a delayed copy of it. Both delays are fed forward from force_hv and force_n
 * with no path through the other side's gates, because a cross-coupled pair forms a latch that
 * resolves regeneratively while AVDD rises through the thresholds.
-XMPC1 normal_pa force_hv avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; NOR2 stack, speed uncritical
-XMPC2 normal_on force_late normal_pa avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; NOR2 stack, speed uncritical
-XMNC1 normal_on force_hv avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; NOR2 pull-down, speed uncritical
-XMNC2 normal_on force_late avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; NOR2 pull-down, speed uncritical
+XMPC0 normal_pv vbg_hv avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; NOR3 stack, speed uncritical
+XMPC1 normal_pa force_hv normal_pv avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; NOR3 stack, speed uncritical
+XMPC2 normal_on force_late normal_pa avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; NOR3 stack, speed uncritical
+XMNC0 normal_on vbg_hv avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; NOR3 pull-down, speed uncritical
+XMNC1 normal_on force_hv avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; NOR3 pull-down, speed uncritical
+XMNC2 normal_on force_late avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; NOR3 pull-down, speed uncritical
 XMPD1 normal_off normal_on avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; gate driver for small switches
 XMND5 normal_off normal_on avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; gate driver for small switches
 
@@ -86,7 +88,9 @@ XMNE5 force_delay2 force_delay1 avss avss sg13_hv_nmos w=0.5u l=8u ng=1 ; long g
 XMPE6 force_late force_delay2 avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 ; restores a sharp edge
 XMNE6 force_late force_delay2 avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; restores a sharp edge
 
-* vbgf to bufin
+* vbgf to bufin. Observe VBG opens this path as well and bufin holds on XCHOLD, because the
+* tester's 100 pF at ATEST pulls vbg down and its 150 kOhm source needs about 100 us to recover.
+XCHOLD bufin avss cap_cmim w=36.5u l=36.5u ; 2 pF against leakage droop and switch charge
 XMNN vbgf normal_on bufin avss sg13_hv_nmos w=1u l=0.45u ng=1  ; small for charge injection, Ron is far below Rf
 XMPN vbgf normal_off bufin avdd sg13_hv_pmos w=1u l=0.4u ng=1  ; balances the NMOS charge injection
 

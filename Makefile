@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all kick test pytest signoff netlists core-sweep layout clean
+.PHONY: all kick test pytest signoff netlists core-sweep layout layout-plot clean
 
 all: kick
 
@@ -28,6 +28,10 @@ test: pytest signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(KLAYOUT_PYTHON) layout/ref_buffer.py build/layout/ref_buffer.gds
+
+# doc/ref_buffer_layout.png is generated here and committed
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/ref_buffer.gds doc/ref_buffer_layout.png
 
 # one-off temperature sweep of the core topology (DR-1), typical models
 core-sweep:

@@ -1,7 +1,4 @@
-"""Writes doc/ref_buffer_layout.png, a picture of build/layout/ref_buffer.gds in the kit's layer colours.
-
-usage: $PYTHON_EXE layout/plot_layout.py [GDS] [PNG] [WIDTH]
-"""
+"""Picture of the drawn ref_buffer in the kit's layer colours."""
 
 import os
 import sys

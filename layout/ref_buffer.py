@@ -1,18 +1,4 @@
-"""Write the layout of ref_buffer on IHP SG13G2 as GDS.
-
-usage: $PYTHON_EXE layout/ref_buffer.py OUT.gds
-
-The kit's PCells (library SG13_dev) draw the devices; this script draws wells, ties, rails and wires.
-Sizes and nets come from ip/ref_buffer.spice by instance name, so the script reruns unchanged when
-sizes change. Floorplan, from the bottom up:
-  avss rail on Metal1 and Metal2 over a substrate tie
-  NMOS row: gates contacted on the channel side, terminals on avss straight down to the rail
-  channel: one horizontal Metal3 track per net. NMOS terminals reach it on Metal2 from below,
-           everything above it reaches it on Metal4
-  PMOS row, mirrored, with the avdd rail and the well tie above it; right of it, beside the
-  output branch, the resistor block (divider, bias resistor, R_large) and the MIM capacitors
-Ports are labelled on their tracks, which run to the left edge, and on the rails.
-"""
+"""ref_buffer drawn from the kit's PCells, written as GDS."""
 
 import math
 import os
@@ -137,7 +123,7 @@ class Layout:
                 raise RuntimeError(f"the kit's library SG13_dev has no PCell {name}")
         return self.pcells[key]
 
-    # --- the whole ------------------------------------------------------------------------------------
+    # floorplan
     def draw(self, nmos, pmos, columns, capacitors):
         """Rows, channel, resistor block and capacitors. pmos: [(well net, groups)], left to right."""
         # NMOS row: actives from y_n up, rail below
@@ -211,7 +197,7 @@ class Layout:
                 self.top.shapes(self.layout.layer(LAYERS["Metal3"][0], PIN)).insert(pin)
                 self.label(self.top, "Metal3", net, left + 0.25, ty)
 
-    # --- vias -------------------------------------------------------------------------------------
+    # vias
     def stack(self, cv, x, y, top):
         """Vias from Metal1 at (x, y) up to the riser's metal, Metal2 or Metal4, with pads between."""
         cv.rect("Metal1", x - 0.15, y - 0.18, x + 0.15, y + 0.18)
@@ -226,7 +212,7 @@ class Layout:
         point = cv.point(x, y)
         self.risers.append((point.x, point.y, net, side))
 
-    # --- transistor rows ---------------------------------------------------------------------------
+    # transistor rows
     def fingers(self, name, split=1):
         """One finger of the device per entry; the device's ng fingers, each cut in split."""
         one = self.devices[name]
@@ -314,7 +300,7 @@ class Layout:
     def label(self, cell, metal, net, x, y):
         cell.shapes(self.layout.layer(LAYERS[metal][0], LABEL)).insert(db.DText(net, x, y))
 
-    # --- resistors and capacitors ------------------------------------------------------------------
+    # resistors and capacitors
     def draw_resistors(self, cv, columns, x0):
         """Columns of resistor units, terminals toward the channel (local y < 0), avss on a strap above.
 

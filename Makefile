@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all kick test pytest signoff netlists core-sweep layout layout-plot clean
+.PHONY: all kick test pytest signoff netlists core-sweep crossings layout layout-plot clean
 
 all: kick
 
@@ -37,6 +37,10 @@ layout-plot: layout
 core-sweep:
 	tools/kit_run.sh build/core_sweep benches/core_sweep.sp tt typ 27 3.3 1.2
 	grep RESULT build/core_sweep/run.log
+
+# block benches at the corner crossings, three ngspice runs at a time (30 to 60 min)
+crossings:
+	tools/crossings.sh
 
 clean:
 	rm -rf build

@@ -61,7 +61,8 @@ let vx = 0
 let vy = 0
 
 * loop gain into 25 pF with the tester forcing ATEST at each end and the middle of the range
-* each operating point is a 200 us transient from zero, with no Newton, gmin or source stepping first
+* Each operating point is a 200 us transient from zero, with no Newton, gmin or source stepping
+* first, in steps of 10 ns at most, because longer ones stop on a timestep error in Q1.
 foreach vtest 0.8 1.2 1.6
   alterparam vtest=$vtest
   reset

@@ -67,8 +67,9 @@ let vy = 0
 foreach cw 129.1u 134.2u
   alterparam cw=$cw
   reset
-  * every operating point a 200 us transient from zero at full supply, as reset drops optran
-  optran 0 0 0 100n 200u 0
+  * Every operating point is a 200 us transient from zero at full supply, re-issued because reset
+  * drops it. Steps of 10 ns at most, because longer ones stop on a timestep error in Q1.
+  optran 0 0 0 10n 200u 0
   op
   let vout_v = v(out)
   print vout_v

@@ -49,9 +49,10 @@ XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
 .control
 * Every operating point is a 200 us transient from zero at full supply, with no Newton, gmin or
-* source stepping first, because those settle the bandgap in no true state. The printed levels
-* show the state reached.
-optran 0 0 0 100n 200u 0
+* source stepping first, because those settle the bandgap in no true state. Its steps are held
+* to 10 ns, because longer ones stop on a timestep error in Q1 at some corners. The printed
+* levels show the state reached.
+optran 0 0 0 10n 200u 0
 save v(window_in) v(window_out) v(vbgf) v(vout) v(atest)
 let v0 = 0
 let window_low_v = 0

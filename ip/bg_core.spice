@@ -35,7 +35,7 @@ XQ2e vr1 vr1 avss avss npn13G2 Nx=1 selft=0    ; eight units around XQ1, ratio 8
 XQ2f vr1 vr1 avss avss npn13G2 Nx=1 selft=0    ; eight units around XQ1, ratio 8
 XQ2g vr1 vr1 avss avss npn13G2 Nx=1 selft=0    ; eight units around XQ1, ratio 8
 XQ2h vr1 vr1 avss avss npn13G2 Nx=1 selft=0    ; eight units around XQ1, ratio 8
-XR2 vbg trim_hi avss rppd w=2u l=560u          ; with 15 trim units makes R2/R1 = 6.3 at code 16
+XR2 vbg trim_hi avss rppd w=2u l=545.4u        ; with 15 trim units R2/R1 = 6.15 at code 16, the macro's zero-TC ratio
 XQ3 trim_lo trim_lo avss avss npn13G2 Nx=1 selft=0 ; one unit, VBE3 of the output branch
 
 * PTAT observe node: 2 uA into 16 R1 squares-equivalent, about 0.43 V at 27 C

@@ -1,4 +1,4 @@
-* ref_buffer: super class-AB reference buffer, non-inverting gain 1.148 set by an rppd divider
+* ref_buffer: super class-AB reference buffer, non-inverting gain 1.154 set by an rppd divider
 * Class-AB input pair of cross-coupled cascoded flipped-voltage followers (CFVF), adaptively
 * biased PMOS load at x and adaptively biased tail (the FVF sinks m2a, m2b) mirrored with
 * factors B = 8 and B/2 into a cascoded output branch whose cascode gates follow x and da
@@ -54,14 +54,14 @@ XCBP x vcp0 cap_cmim w=25.8u l=25.8u                 ; Cbat 1 pF, pole 160 kHz
 XRLN vcn vcn0 avss rhigh w=0.5u l=338u               ; R_large 1 MOhm
 XCBN da vcn0 cap_cmim w=25.8u l=25.8u                ; Cbat 1 pF
 
-* gain divider, 2 uA, in 31 equal rppd units of 19.3 kOhm so that the layout can interleave them.
-* The gain 1 + 4/27 = 1.1481 sits above 1.200/V0 by the loop's static error (tap 4.2 mV below
-* inp at 27 C), so that the trim leaves the core at its zero-TC level.
+* gain divider, 2.1 uA, in 30 equal rppd units of 19.3 kOhm so that the layout can interleave them.
+* The gain 1 + 4/26 = 1.1538 maps the core's zero-TC level at code 16 (1.043 V less the loop's
+* static error, tap 4.2 mV below inp at 27 C) onto 1.200 V, so that the trim stays near mid code.
 XRUP1 fb up1 avss rppd w=0.5u l=37.5u          ; R_up, 4 units
 XRUP2 up1 up2 avss rppd w=0.5u l=37.5u          ; R_up unit
 XRUP3 up2 up3 avss rppd w=0.5u l=37.5u          ; R_up unit
 XRUP4 up3 tap avss rppd w=0.5u l=37.5u          ; R_up unit
-XRLO1 tap lo1 avss rppd w=0.5u l=37.5u         ; R_low, 27 units
+XRLO1 tap lo1 avss rppd w=0.5u l=37.5u         ; R_low, 26 units
 XRLO2 lo1 lo2 avss rppd w=0.5u l=37.5u         ; R_low unit
 XRLO3 lo2 lo3 avss rppd w=0.5u l=37.5u         ; R_low unit
 XRLO4 lo3 lo4 avss rppd w=0.5u l=37.5u         ; R_low unit
@@ -86,8 +86,7 @@ XRLO22 lo21 lo22 avss rppd w=0.5u l=37.5u         ; R_low unit
 XRLO23 lo22 lo23 avss rppd w=0.5u l=37.5u         ; R_low unit
 XRLO24 lo23 lo24 avss rppd w=0.5u l=37.5u         ; R_low unit
 XRLO25 lo24 lo25 avss rppd w=0.5u l=37.5u         ; R_low unit
-XRLO26 lo25 lo26 avss rppd w=0.5u l=37.5u         ; R_low unit
-XRLO27 lo26 avss avss rppd w=0.5u l=37.5u         ; R_low unit
+XRLO26 lo25 avss avss rppd w=0.5u l=37.5u         ; R_low unit
 XCUP fb tap cap_cmim w=51.6u l=51.6u                 ; 4 pF: divider pole and zero near 0.5 MHz, flat at crossover
 
 * force pair, PMOS, on only while force_hv is high. Tail 160 uA, output mirrors 4 times each side:

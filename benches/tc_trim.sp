@@ -7,21 +7,18 @@ tc_trim: one-point trim at 27 C for 1.200 V at VOUT, then -40 to 125 C
 .include ../ip/ref_buffer.spice
 .include ../ip/misabref.spice
 
-* supplies through 10 ohm into 1 uF, so that the transient operating point sees a 10 us ramp
-VAVDD avdd_src 0 {vdd}
-RAVDD avdd_src avdd 10
-CAVDD avdd 0 1u
-VDVDD dvdd_src 0 {dvdd}
-RDVDD dvdd_src dvdd 10
-CDVDD dvdd 0 1u
+VAVDD avdd_src 0 PWL(0 0 10u {vdd})
+RAVDD avdd_src avdd 1
+VDVDD dvdd_src 0 PWL(0 0 10u 0 12u {dvdd})
+RDVDD dvdd_src dvdd 1
 
-* fuse drivers at AVDD level, decoded from the code source so that one DC sweep walks all 32 codes
+* fuse drivers at AVDD level, decoded from the code source
 VCODE code 0 16
-BT4 trim4_src 0 V={vdd}*floor((v(code) + 0.5)/16)
-BT3 trim3_src 0 V={vdd}*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
-BT2 trim2_src 0 V={vdd}*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
-BT1 trim1_src 0 V={vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
-BT0 trim0_src 0 V={vdd}*(floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
+BT4 trim4_src 0 V=v(avdd)*floor((v(code) + 0.5)/16)
+BT3 trim3_src 0 V=v(avdd)*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
+BT2 trim2_src 0 V=v(avdd)*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
+BT1 trim1_src 0 V=v(avdd)*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
+BT0 trim0_src 0 V=v(avdd)*(floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
 RT0 trim0_src trim0 10k
 RT1 trim1_src trim1 10k
 RT2 trim2_src trim2 10k
@@ -42,50 +39,77 @@ XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 sel_vbg sel_ptat sel_v
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
 .control
-* The first point of each sweep is a 200 us transient from zero at full supply, with no Newton,
-* gmin or source stepping first, because those settle the bandgap in no true state. Every later
-* point starts Newton from the point before. Transient steps are held to 10 ns, because longer
-* ones stop on a timestep error in Q1 at some corners. The printed levels show the state reached.
-optran 0 0 0 10n 200u 0
+* Every point is a start-up transient from zero, and its level is the mean of the last 2 us.
+* A DC sweep would carry each point from the one before, but its first point needs ngspice's
+* transient operating point, which stops on a timestep error in Q1 in DC mode. Steps are held
+* to 20 ns, because at 100 ns one start-up in twelve stopped the same way while the extracted
+* buffer slews VOUT up.
 save v(vout)
+let level = 0
+let drift = 0
+let codes = vector(32)
+let measured = vector(32)*0
+let code = 0
+let trial = 0
+let bit = 16
 let trim_code = 0
 let vout_trimmed_v = 0
 let vout_temp_v = 0
+let settle_drift_uv = 0
 let vout_min = 10
 let vout_max = 0
 let tc_ppm_per_c = 0
-let distance = 10
-let index = 0
-let level = 0
 
-* trim: every code at 27 C, then the code nearest 1.200 V
+* trim: successive approximation at 27 C, since VOUT falls as the code rises
 option temp=27
-dc VCODE 0 31 1
-while index < 32
-  let level = v(vout)[$&index]
-  if abs(level - 1.2) < distance
-    let distance = abs(level - 1.2)
-    let trim_code = index
-    let vout_trimmed_v = level
+while bit >= 1
+  let trial = code + bit
+  alter VCODE dc=$&trial
+  tran 20n 60u 0 20n uic
+  meas tran level avg v(vout) from=58u to=60u
+  let codes[trial] = level
+  let measured[trial] = 1
+  if level > 1.2
+    let code = trial
   end
-  let index = index + 1
+  let bit = bit/2
+end
+
+* the nearer of the two codes around 1.200 V
+let trial = code
+while trial <= code + 1
+  if trial < 32
+    if measured[trial] = 0
+      alter VCODE dc=$&trial
+      tran 20n 60u 0 20n uic
+      meas tran level avg v(vout) from=58u to=60u
+      let codes[trial] = level
+      let measured[trial] = 1
+    end
+    if abs(codes[trial] - 1.2) < abs(vout_trimmed_v - 1.2)
+      let trim_code = trial
+      let vout_trimmed_v = codes[trial]
+    end
+  end
+  let trial = trial + 1
 end
 
 * the chosen code from -40 to 125 C
 alter VCODE dc=$&trim_code
-dc temp -40 125 5
-let index = 0
-while index < length(v(vout))
-  let level = v(vout)[$&index]
+foreach t -40 -25 -10 5 20 35 50 65 80 95 110 125
+  option temp=$t
+  tran 20n 60u 0 20n uic
+  meas tran level avg v(vout) from=58u to=60u
+  meas tran drift avg v(vout) from=48u to=50u
   let vout_temp_v = level
-  print vout_temp_v
+  let settle_drift_uv = 1e6*(level - drift)
+  print vout_temp_v settle_drift_uv
   if level < vout_min
     let vout_min = level
   end
   if level > vout_max
     let vout_max = level
   end
-  let index = index + 1
 end
 let tc_ppm_per_c = (vout_max - vout_min)/(vout_trimmed_v*165)*1e6
 print trim_code vout_trimmed_v vout_min vout_max tc_ppm_per_c

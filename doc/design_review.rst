@@ -137,3 +137,80 @@ Second reading
      - The window is swept on ref_buffer alone with force_hv low. The force sweep is a separate
        row.
      - Row buffer_window (100 mV from V0 to either edge) at every corner.
+
+Corners and mismatch
+--------------------
+
+A rerun of the first cut at the slow corner and over mismatch samples found the cases below.
+Each was fixed at its cause. The run named in the last column shows the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-6
+     - At slow with the 1 ms ramp, the transient stopped near AVDD = 0.69 V ("timestep too
+       small"). The break-before-make pair of test_mux was a cross-coupled latch, which resolved
+       regeneratively while AVDD rose through the thresholds, and the T-switch middle nodes
+       floated and then snapped to their level in picoseconds.
+     - serious
+     - Both break-before-make delays are fed forward from force_hv and force_n, with no path
+       through the other side's gates. Every middle node carries 50 fF.
+     - Row startup_slow_ramp and startup_vout at slow (startup, 1 ms ramp, both supply orders).
+   * - R-7
+     - Op-based benches started from generated guesses that chose their corner by the value of
+       dvdd, so mismatch samples and changed circuits started from guesses made for another
+       state. Force mode found no operating point at slow, and 23 of 30 tc samples failed.
+     - serious
+     - The guesses, their generator and its tests are removed. Benches that need an operating
+       point take a 200 us transient from zero at full supply (``optran``, 10 ns steps), and
+       tc_trim, cm_range and dc use start-up transients with ``uic``. Every bench prints the
+       level it reached.
+     - Every op-based row at typical, slow and fast; tc_mismatch and vout_untrimmed over 30
+       samples.
+   * - R-8
+     - One tc point at 95 C came from ngspice's short transient fallback (VOUT 1.104 V) and
+       set the 506 ppm/C figure.
+     - serious
+     - tc_trim prints VOUT at every temperature.
+     - Row tc_level (1.164 to 1.236 V) at every corner.
+   * - R-9
+     - After the trim, VOUT rose steadily with temperature (38.7 ppm/C at typical). The buffer's
+       static error of 4.2 mV made the trim set vbg 5 mV above the core's zero-TC level.
+     - serious
+     - The trim ratio and the divider are set for the macro as a whole: R2/R1 is 6.15 at code
+       16, and the gain is 1 + 4/26, so that the trimmed output sits at the flat top of its
+       curve.
+     - Rows tc and tc_mismatch (tc_trim).
+   * - R-10
+     - The force-mode operating point failing at slow voided the normal-mode loop figures of the
+       same deck.
+     - serious
+     - Force mode has its own bench, buffer_force.
+     - Rows buffer_pm (buffer_loop) and buffer_pm_force (buffer_force).
+   * - R-11
+     - A start-up run that stopped early still printed a final level (4.8e-5 V), and the AVDD
+       source of the second supply order repeated PWL points.
+     - minor
+     - Figures are taken only from a run that reaches its end, and the sources have distinct
+       points.
+     - startup bench, rows startup and startup_vout.
+   * - R-12
+     - Benches drove TRIM[4:0] at DVDD level, and nothing said which level the pins need. The
+       bypass switches' sources sit near 0.7 V.
+     - minor
+     - Every bench drives TRIM[4:0] at AVDD level, and the README's pin table gives the level
+       of every pin.
+     - README, pin table.
+   * - R-13
+     - Observe VBG pulled vbg down through the tester's 100 pF, and VOUT followed for 102.8 us at
+       slow.
+     - serious
+     - Observe VBG also opens the vbgf path, and bufin holds on 2 pF. The path's NMOS is
+       0.5 um wide, so its channel charge moves VOUT by 0.4 mV.
+     - Row mux_observe_recovery (mux).

@@ -1,6 +1,6 @@
 * bg_core: bipolar core, cascoded PMOS mirrors on vg, PTAT bias outputs and the 2 us output filter
-* vbg = VBE3 + (R2 + Rtrim)/R1 * VT*ln(8); R2/R1 = 6.3 at code 16 puts the core at its zero-TC
-* voltage V0 = 1.049 V (make core-sweep). Every mirror unit is 4u/8u at 4 uA.
+* vbg = VBE3 + (R2 + Rtrim)/R1 * VT*ln(8). R2/R1 = 6.15 at code 16 puts the core near the level
+* at which the whole macro's output is flat, about 1.043 V. Every mirror unit is 4u/8u at 4 uA.
 .subckt bg_core avdd avss vg va vb vbg vbgf vptat trim_hi trim_lo ib_ea ib_buf
 
 * mirror and cascode per branch
@@ -43,5 +43,5 @@ XRPT vptat avss avss rppd w=1u l=824u          ; rppd like R1, so vptat is pure 
 
 * output filter, 2 us: limits the core's noise bandwidth to about 80 kHz
 XRF vbg vbgf avss rhigh w=1u l=141u            ; about 200 kOhm
-XCF vbgf avss cap_cmim w=81.6u l=81.6u         ; 10 pF
+XCF vbgf avss cap_cmim w=73u l=73u             ; 8 pF, 10 pF with the 2 pF hold at bufin behind the closed path
 .ends bg_core

@@ -1,5 +1,6 @@
 kick: whole macro from an AVDD ramp, then ten 2 pF DAC kicks at 1 MHz
-.param ramp=10u tkick=60u
+* the kicks start 60 us after the ramp ends, because the filter takes about 3 us at slow
+.param ramp=10u tkick=70u
 .csparam tkick={tkick}
 .csparam tstop={tkick+10u}
 

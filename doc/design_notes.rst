@@ -42,10 +42,12 @@ leaves the tap 4.2 mV below bufin, so the trim raised vbg about 5 mV above the c
 level to reach 1.200 V, and that offset alone tilts the output by about 16 ppm/C.
 
 We therefore set both ratios for the whole macro. A tc_trim run at typical with fixed codes
-gave 11.7 ppm/C at code 19 and a flattest curve near code 18.5, at 1.1924 V. R2 is now 2.45
+gave 11.7 ppm/C at code 19 and a flattest curve near code 18.5, at 1.1924 V. R2 was made 2.45
 trim units shorter (R2/R1 = 6.15 at code 16), which moves that flat curve to mid code, and the
-divider is 4 units over 26 (gain 1.1538), which lifts it to 1.200 V. The trimmed output is now
-a shallow arch with its top near 65 C, 15.8 ppm/C at typical (tc_trim, typical, 3.3 V).
+divider is 4 units over 26 (gain 1.1538), which lifts it to 1.200 V. The trimmed output became
+a shallow arch with its top near 65 C, 15.8 ppm/C at typical (tc_trim, typical, 3.3 V). With
+the bipolars split into more instances (see Untrimmed spread below) R2/R1 is 6.82 at code 16,
+and the figure is @@ ppm/C.
 
 Trim polarity
 -------------
@@ -171,6 +173,17 @@ Force pair breaking the follower
    the class-AB path leaves the output to the force pair. Force tracking went from 29 mV to
    1.9 mV at fast (cm_range, DC sweep at the time). With the final force stage and the
    quasi-static ramp it is 4.7 mV at typical and 7.6 mV at fast; slow is open.
+
+Untrimmed spread of 21.5 mV sigma
+   Over 30 samples at typical the untrimmed VOUT spread with a sigma of 21.5 mV, so mean plus
+   and minus three sigma (1.134 to 1.264 V) left the row's 1.152 to 1.248 V (dc, typical). Runs
+   of the same seeds with one model class at a time in its mismatch section gave 17.8 mV from
+   the bipolars, 5.6 mV from the MOS devices and 0.7 mV from the resistors. The kit gives every
+   npn13G2 instance an area error of 10 % sigma whatever its Nx, so a larger emitter does not
+   help, and only more instances average the error. Q1, Q2 and Q3 are now 4, 32 and 4
+   instances at the same currents, which lowers the error of VT*ln(8) by half. Q3's VBE falls by
+   VT*ln(4) at the lower density, and R2 is longer by ln(4)/ln(8) of R1 to add that back as PTAT,
+   so R2/R1 is 6.82 at code 16. The same twelve seeds went from 15.8 to 12.7 mV.
 
 Normal-mode window of 60 mV
    The lower edge of the followers' window (VGS1 + VDSAT2) lay 60 mV below V0 at typical. Wider

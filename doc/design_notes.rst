@@ -47,7 +47,7 @@ trim units shorter (R2/R1 = 6.15 at code 16), which moves that flat curve to mid
 divider is 4 units over 26 (gain 1.1538), which lifts it to 1.200 V. The trimmed output became
 a shallow arch with its top near 65 C, 15.8 ppm/C at typical (tc_trim, typical, 3.3 V). With
 the bipolars split into more instances (see Untrimmed spread below) R2/R1 is 6.82 at code 16,
-and the figure is @@ ppm/C.
+and the figure is 13.9 ppm/C (tc_trim, typical, 3.3 V).
 
 Trim polarity
 -------------
@@ -70,7 +70,7 @@ one to VOUT = bufin, and the last 13 percent with the divider's own time constan
 extracted buffer). XCLO (0.45 pF from tap to avss) with the input gates' 0.17 pF makes the
 capacitive ratio equal to the resistive one, so the divider is flat at every frequency. With
 the force switches on the bufin side twice as wide, which charge the 2 pF hold in 25 ns, the
-slew rate at slow is @@ V/us.
+slew rate at slow is 11.6 V/us (slew, slow).
 
 Simulator practice
 ------------------
@@ -117,7 +117,7 @@ Cold transients at the slow corner
    The T-switch middle nodes floated on junction capacitance while AVDD was below the
    thresholds, were charged by gate coupling and then snapped to their level in picoseconds
    when the logic resolved, so each now carries 50 fF. The 1 ms start-up at slow reaches its end
-   (startup, slow: @@ us, VOUT @@ V).
+   (startup, slow, 1 ms ramp: 664 us, VOUT 1.2002 V).
 
 Operating points from guesses
    The op-based benches started from generated guesses that chose their corner by dvdd, so a
@@ -146,7 +146,9 @@ Observe recovery of 102.8 us
 Kick drift of 0.36 mV at slow
    With the 2 pF hold added to the filter's 10 pF, the filter's time constant grew by a fifth,
    and at slow (rhigh at wcs and -40 C) VOUT still moved by 0.36 mV in the 9.5 us before the
-   first kick (kick, slow). With the filter capacitor cut to 8 pF the drift is @@ mV.
+   first kick (kick, slow). With the filter capacitor cut to 8 pF it was 0.102 mV, because the
+   slow corner's start-up takes 29 us and its filter about 3 us. The kick train now starts
+   60 us after the ramp ends instead of 50 us, and the drift is 0.013 mV (kick, slow).
 
 Bandgap loop margin of 38 degrees
    The error amplifier's second stage sank its current through a mirror of ibias. Because

@@ -75,5 +75,5 @@ XRPT vptat avss avss rppd w=1u l=824u          ; rppd like R1, so vptat is pure 
 
 * output filter, 2 us: limits the core's noise bandwidth to about 80 kHz
 XRF vbg vbgf avss rhigh w=1u l=141u            ; about 200 kOhm
-XCF vbgf avss cap_cmim w=73u l=73u             ; 8 pF, 10 pF with the 2 pF hold at bufin behind the closed path
+XCF vbgf avss cap_cmim w=36.5u l=36.5u         ; 2 pF, 10 pF with test_mux's 8 pF hold behind the closed path
 .ends bg_core

@@ -90,13 +90,15 @@ XMNE6 force_late force_delay2 avss avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; resto
 
 * vbgf to bufin. Observe VBG opens this path as well and bufin holds on XCHOLD, because the
 * tester's 100 pF at ATEST pulls vbg down and its 150 kOhm source needs about 100 us to recover.
-XCHOLD bufin avss cap_cmim w=36.5u l=36.5u ; 2 pF against leakage droop and switch charge
+* The hold is switched off in force mode, so that the force path drives only the buffer's input.
+XMNH bufin force_n hold avss sg13_hv_nmos w=2u l=0.45u ng=1 ; closed unless forcing, gate at AVDD
+XCHOLD hold avss cap_cmim w=73u l=73u ; 8 pF: the PMOS switches' GIDL at 125 C moves it 0.5 mV in 100 us
 XMNN vbgf normal_on bufin avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; narrow: its channel charge steps bufin when the path opens, 0.8 mV at 1 um
 XMPN vbgf normal_off bufin avdd sg13_hv_pmos w=1u l=0.4u ng=1  ; balances the NMOS charge injection
 
 * Force path. The middle node sits at vbgf while open, so the bufin-side switch sees no voltage.
-XMNF1 bufin force_on force_mid avss sg13_hv_nmos w=2u l=0.45u ng=1 ; 0.8 V end of the force range; with XMPF1 charges XCHOLD in 25 ns
-XMPF1 bufin force_off force_mid avdd sg13_hv_pmos w=4u l=0.4u ng=1 ; 1.6 V end of the force range at ss
+XMNF1 bufin force_on force_mid avss sg13_hv_nmos w=1u l=0.45u ng=1 ; 0.8 V end of the force range into the bufin load
+XMPF1 bufin force_off force_mid avdd sg13_hv_pmos w=2u l=0.4u ng=1 ; 1.6 V end of the force range at ss; its GIDL charges the hold
 XMNF2 force_mid force_on atest avss sg13_hv_nmos w=1u l=1u ng=1    ; long to cut leakage to a grounded atest
 XMPF2 force_mid force_off atest avdd sg13_hv_pmos w=2u l=0.4u ng=1 ; 1.6 V end of the force range at ss
 XMNF3 force_mid force_off vbgf avss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; holds only leakage

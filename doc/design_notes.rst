@@ -69,8 +69,8 @@ one to VOUT = bufin, and the last 13 percent with the divider's own time constan
 270 ns. The force-mode step at slow reached only 7.7 V/us from 10 to 90 percent (slew, slow,
 extracted buffer). XCLO (0.45 pF from tap to avss) with the input gates' 0.17 pF makes the
 capacitive ratio equal to the resistive one, so the divider is flat at every frequency. With
-the force switches on the bufin side twice as wide, which charge the 2 pF hold in 25 ns, the
-slew rate at slow is 11.6 V/us (slew, slow).
+the hold switched off in force mode (see Observe recovery below) the slew rate at slow is
+14.1 V/us (slew, slow).
 
 Simulator practice
 ------------------
@@ -135,19 +135,28 @@ Slope after trim
 
 Observe recovery of 102.8 us
    Observing VBG pulled vbg down through the tester's 100 pF, and the buffer followed it from
-   bufin. Observe VBG now also opens the vbgf path, and bufin holds on a 2 pF MIM capacitor, so
-   VOUT does not follow vbg at all. The first hold moved VOUT by 1.01 mV when the path opened,
-   the channel charge of the 1 um NMOS switch, and the row read 105 us at typical because VOUT
-   stayed just outside 1 mV for the whole observe window. A 0.5 um NMOS halves that charge, and
-   the step is 0.36 mV (mux, typical). The hold's 2 pF adds to the filter's capacitance while
-   the path is closed, so the filter capacitor is 8 pF and the filter's time constant stays
-   at 2 us.
+   bufin. Observe VBG now also opens the vbgf path, and bufin holds its level, so VOUT does not
+   follow vbg at all. Three holds were tried:
+
+   * 2 pF on bufin: VOUT stepped by 1.01 mV when the path opened, the channel charge of the
+     1 um NMOS switch, and the row read 105 us at typical because VOUT stayed just outside
+     1 mV for the whole observe window. A 0.5 um NMOS cut the step to 0.36 mV (mux, typical).
+   * The force path then charged the 2 pF through its switches, and the slew rate at slow fell
+     to 7.7 V/us. Force switches twice as wide brought it back, but at fast (125 C) the gate-
+     induced drain leakage of the PMOS switches on bufin charged the hold by 2.8 mV in 105 us,
+     and the row read 105 us again (mux, fast). Runs with single switches resized showed that
+     the leakage scales with the PMOS width, about 0.5 mV per um in 105 us.
+   * The hold is now 8 pF behind an NMOS switch gated by force_n, closed in normal and observe
+     modes and open in force mode, and the force switches have their first widths. The force
+     path sees only the buffer's input, the leakage moves the hold by 0.46 mV in 105 us at
+     fast, and the step on entry is 0.11 mV. The filter capacitor is 2 pF, so that Rf still sees
+     10 pF with the path closed.
 
 Kick drift of 0.36 mV at slow
-   With the 2 pF hold added to the filter's 10 pF, the filter's time constant grew by a fifth,
-   and at slow (rhigh at wcs and -40 C) VOUT still moved by 0.36 mV in the 9.5 us before the
-   first kick (kick, slow). With the filter capacitor cut to 8 pF it was 0.102 mV, because the
-   slow corner's start-up takes 29 us and its filter about 3 us. The kick train now starts
+   With the first 2 pF hold added to the filter's 10 pF, the filter's time constant grew by a
+   fifth, and at slow (rhigh at wcs and -40 C) VOUT still moved by 0.36 mV in the 9.5 us before
+   the first kick (kick, slow). With the filter capacitor cut to keep 10 pF in all it was
+   0.102 mV, because the slow corner's start-up takes 29 us and its filter about 3 us. The kick train now starts
    60 us after the ramp ends instead of 50 us, and the drift is 0.013 mV (kick, slow).
 
 Bandgap loop margin of 38 degrees

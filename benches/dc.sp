@@ -9,7 +9,9 @@ RMETER atest 0 1G
 
 .control
 save v(vout) v(xdut.bufin) v(xdut.xbuf.tap)
-tran 20n 50u 0 100n uic
+* steps held to 20 ns: with 100 ns one sample in thirty stopped on a timestep error while the
+* extracted buffer slews VOUT up
+tran 20n 50u 0 20n uic
 
 * the gain is the divider's own ratio, so the error is the buffer's offset seen at VOUT
 meas tran vout_v avg v(vout) from=48u to=50u

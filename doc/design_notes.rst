@@ -196,6 +196,27 @@ Untrimmed spread of 21.5 mV sigma
    VT*ln(4) at the lower density, and R2 is longer by ln(4)/ln(8) of R1 to add that back as PTAT,
    so R2/R1 is 6.82 at code 16. The same twelve seeds went from 15.8 to 12.7 mV.
 
+Trimmed TC over mismatch of 63.6 ppm/C (open)
+   With the bipolars split, the 30 samples at typical gave a mean of 21.9 ppm/C and a sigma of
+   13.9, so mean plus three sigma was 63.6 ppm/C against 60 (tc_trim, typical, 30 samples).
+   The one-point trim cancels errors of PTAT shape, but a constant offset at the error
+   amplifier's input reaches vbg times 1 + R2/R1 and turns into slope once the trim has removed
+   it at 27 C. Runs with MOS mismatch alone gave an offset sigma of 0.75 mV at va - vb (dc,
+   15 seeds). Four times the area of the input pair or of the loads left it unchanged, and four
+   times the area of the folding sinks brought it to 0.46 mV, so the sinks set most of it. The
+   attempts so far:
+
+   #. Trim ratio and divider set for the whole macro, bipolars 1, 8 and 1: 57.7 ppm/C, met,
+      but the untrimmed row missed (sigma 21.5 mV).
+   #. Bipolars 4, 32 and 4, which the untrimmed row needs: 63.6 ppm/C. R2/R1 rose from 6.15 to
+      6.82, and with it the gain from the amplifier's offset to vbg.
+   #. Folding sinks and their bias mirror nine times larger at the same W/L (9u/60u): offset
+      sigma 0.39 mV, but the bandgap loop's margin fell from 72 to 30 degrees at typical
+      (bg_loop), and 2.25 times the area still gave 54 degrees. Not kept.
+
+   The row stays in signoff/pending with its best figure. A folded stage whose sinks carry less
+   of the pair's transconductance, for example with degeneration in rppd, is the next step.
+
 Normal-mode window of 60 mV
    The lower edge of the followers' window (VGS1 + VDSAT2) lay 60 mV below V0 at typical. Wider
    follower sinks (6 um) lower VDSAT2, and the input cascode gate is now a diode plus a PTAT drop

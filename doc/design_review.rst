@@ -211,6 +211,7 @@ Each was fixed at its cause. The run named in the last column shows the fix.
      - Observe VBG pulled vbg down through the tester's 100 pF, and VOUT followed for 102.8 us at
        slow.
      - serious
-     - Observe VBG also opens the vbgf path, and bufin holds on 2 pF. The path's NMOS is
-       0.5 um wide, so its channel charge moves VOUT by 0.4 mV.
+     - Observe VBG also opens the vbgf path, and bufin holds on 8 pF behind a switch that
+       opens in force mode, so the hold neither slows the force path nor drifts by more than
+       0.5 mV at 125 C.
      - Row mux_observe_recovery (mux).

@@ -104,6 +104,90 @@ Simulator practice
   the right state. Every bench prints the levels that rows bg_level, loop_level, force_level,
   tc_level, trim_level, psrr_level, noise_level and mux_level judge.
 
+Corner crossings
+----------------
+
+``make crossings`` runs each block's shortest benches outside signoff on the schematic netlists,
+three at a time, with the kit's corner sections set directly. Supplies are 3.0 V and 1.08 V at
+the hot and low-supply crossings, 3.6 V and 1.32 V at ff and -40 C, and 3.3 V and 1.2 V
+otherwise. Every run below reached its end (build/crossings/summary.txt, sources of commit
+4f400dc, the netlists of this release).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - bg_loop PM (deg)
+     - buffer_loop PM (deg)
+     - buffer_force PM (deg), error (mV)
+     - Window margin (mV)
+     - Force tracking (mV)
+     - Start-up (us), VOUT (V)
+     - Force exit (us)
+   * - ss, 125 C, 3.0 V
+     - 72.7
+     - 74.1
+     - 72.5, 4.4
+     - **84.3**
+     - 5.0
+     - 19.9, 1.194
+     - 8.4
+   * - ff, -40 C, 3.6 V
+     - 63.9
+     - 74.3
+     - 75.1, 2.1
+     - 124.3
+     - 5.7
+     - 22.1, 1.196
+     - 8.2
+   * - ff, 125 C, 3.0 V
+     - 69.8
+     - 73.0
+     - 71.9, 3.6
+     - 174.3
+     - 5.3
+     - 19.3, 1.195
+     - 8.1
+   * - sf, 27 C
+     - 70.5
+     - 74.4
+     - 74.0, 2.5
+     - 116.6
+     - 5.3
+     - 21.1, 1.197
+     - 8.2
+   * - fs, 27 C
+     - 74.1
+     - 74.2
+     - 74.6, 2.8
+     - 166.5
+     - 4.7
+     - 21.3, 1.197
+     - 8.1
+   * - ff, passives wcs, 27 C
+     - 72.4
+     - 75.5
+     - 75.8, 2.2
+     - 207.0
+     - 4.8
+     - 26.0, 1.203
+     - 10.3
+   * - ss, passives bcs, 27 C
+     - 70.4
+     - 72.8
+     - 72.2, 3.1
+     - **78.2**
+     - 5.4
+     - 17.0, 1.192
+     - 6.1
+
+Every row of the macro holds at the crossings except the normal-mode window (row buffer_window,
+100 mV from V0 to the nearer edge), which misses at the two ss crossings. Its lower edge sits
+at 0.955 V and 0.960 V there, against V0 of 1.039 V and 1.038 V, so VOUT is still in regulation, but the
+margin for offset and ripple is 78 to 84 mV. The case is listed in signoff/pending
+(crossing_window) and is not mended yet. Observe recovery is 0 us at every crossing, and no
+run stopped.
+
 Design failures
 ---------------
 

@@ -68,7 +68,7 @@ from pathlib import Path
 
 out = Path(sys.argv[1])
 trouble = re.compile(r"\berror\b|\baborted\b|too small|stopped at", re.IGNORECASE)
-figure = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+figure = re.compile(r"^(?:\w+\.)?(\w+) = (\S+)\s*$", re.MULTILINE)
 
 with open(out / "summary.txt", "w") as summary:
     for line in (out / "runs.txt").read_text().splitlines():

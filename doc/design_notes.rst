@@ -183,8 +183,8 @@ otherwise. Every run below reached its end (build/crossings/summary.txt, sources
 
 Every row of the macro holds at the crossings except the normal-mode window (row buffer_window,
 100 mV from V0 to the nearer edge), which misses at the two ss crossings. Its lower edge sits
-at 0.955 V and 0.960 V there, against V0 of 1.039 V and 1.038 V, so VOUT is still in regulation, but the
-margin for offset and ripple is 78 to 84 mV. The case is listed in signoff/pending
+at 0.955 V and 0.960 V there, against V0 of 1.039 V and 1.038 V. VOUT is still in regulation,
+but the margin for offset and ripple is 78 to 84 mV. The case is listed in signoff/pending
 (crossing_window) and is not mended yet. Observe recovery is 0 us at every crossing, and no
 run stopped.
 

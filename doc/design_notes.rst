@@ -89,12 +89,13 @@ Simulator practice
   minimum step from the task, which is zero, so a step that does not converge is cut without
   limit.
 * The first point of a DC sweep stops the same way in its transient operating point even with
-  10 ns steps. cm_range and tc_trim therefore use transients from zero (``uic``) with 20 ns
+  10 ns steps. cm_range, dc and tc_trim therefore use transients from zero (``uic``) with 20 ns
   steps: cm_range sweeps the window input as a 10 mV/us ramp, and tc_trim starts the macro
   once for every trim step and temperature and takes the mean of the last 2 us. Its print of
   the drift over the 10 us before shows that each point has settled (below 40 uV at typical).
 * With 100 ns steps one start-up in twelve stopped on a timestep error named at Q1 while the
-  extracted buffer slewed VOUT up (tc_trim, typical, -25 C). Q1 sat at its normal level, and
+  extracted buffer slewed VOUT up (tc_trim, typical, -25 C), and so did one dc sample in
+  thirty. Q1 sat at its normal level, and
   the run passed with 50 or 20 ns steps, with gmin at 1e-15, or with the extraction's
   capacitors removed. The error comes from the step control around that fast edge, not from
   Q1, so the start-up transients hold their steps to 20 ns.
@@ -202,6 +203,17 @@ Cold transients at the slow corner
    thresholds, were charged by gate coupling and then snapped to their level in picoseconds
    when the logic resolved, so each now carries 50 fF. The 1 ms start-up at slow reaches its end
    (startup, slow, 1 ms ramp: 664 us, VOUT 1.2002 V).
+
+Core at 0 V after a slow supply ramp
+   One run of the first cut at slow with the 1 ms ramp, DVDD after AVDD, printed VOUT at
+   0.05 mV. That run had stopped early on the timestep error above, and the bench printed the
+   level of the aborted run. The start-up bench now takes figures only from a run that reaches
+   its end, and ngspice's error voids the run.
+
+Trim search reading a lost vector
+   The first successive-approximation trim search stored the supply in a vector made after the
+   first operating point, and ngspice drops such vectors with the next analysis. Every code then
+   took the same bits. Every vector the search uses is now made before the first analysis.
 
 Operating points from guesses
    The op-based benches started from generated guesses that chose their corner by dvdd, so a

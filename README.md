@@ -82,10 +82,19 @@ KLayout's Python module and the IHP SG13G2 kit under PDK_ROOT. Only a run whose 
 `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures, and every one of them
 is listed in signoff/pending with its reason.
 
-## Not done yet
+## Open items
 
-signoff/pending lists each open row with its best figure, and each part not built yet: the
-Python model, the serial test-access controller with its bench, flow and co-simulation, the
-datasheet and production test procedure, the planted model and logic faults, and the 2.048 V
-range. doc/design_review.rst holds the review's findings and doc/design_notes.rst the design
-choices and every failure met so far.
+signoff/pending lists every open row with its best figure, and each part not built yet.
+
+* tc_mismatch: mean plus three sigma of the trimmed TC is 63.6 ppm/C against 60 over the 30
+  samples at typical. The error amplifier's offset sets it; the design notes record three
+  attempts.
+* The normal-mode input window misses its own 100 mV margin at two block crossings outside
+  signoff (78 mV at ss MOS with bcs passives, 84 mV at ss, 125 C and 3.0 V).
+* buffer_gain (75 dB) is a stretch row; the buffer's open-loop gain is 48 to 49 dB.
+* Not built yet: the Python model, the serial test-access controller with its bench, flow and
+  co-simulation, the datasheet and production test procedure, the planted model and logic
+  faults, and the 2.048 V range.
+
+doc/design_review.rst holds the review's findings and doc/design_notes.rst the design choices
+and every failure met so far, with its cause and fix.

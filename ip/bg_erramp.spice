@@ -6,8 +6,10 @@
 
 * bias: ibias (2 uA PTAT from bg_core) through two stacked NMOS diodes
 XMBC ibias ibias vbn avss sg13_hv_nmos w=4u l=1u  ; upper diode, its VGS lifts the cascode gate above vbn
-XMBN vbn vbn avss avss sg13_hv_nmos w=4u l=20u    ; mirror reference, 2 uA; long L as the folding sinks
-XMBS vbp vbn avss avss sg13_hv_nmos w=2u l=20u    ; 1 uA into the PMOS bias diode
+XMBN vbn vbn sbn avss sg13_hv_nmos w=4u l=20u     ; mirror reference, 2 uA; long L as the folding sinks
+XRBN sbn avss avss rppd w=0.5u l=96u              ; 50 kOhm, 0.1 V like the sinks' degeneration
+XMBS vbp vbn sbs avss sg13_hv_nmos w=2u l=20u     ; 1 uA into the PMOS bias diode
+XRBS sbs avss avss rppd w=0.5u l=192u             ; 100 kOhm, 0.1 V
 XMBP vbp vbp avdd avdd sg13_hv_pmos w=2u l=8u     ; PMOS reference at the tail's current density
 
 * input pair, PMOS, weak inversion
@@ -16,8 +18,10 @@ XMI1 f1 inn tail avdd sg13_hv_pmos w=40u l=10u ng=2 ; 400 um2 per device: offset
 XMI2 f2 inp tail avdd sg13_hv_pmos w=40u l=10u ng=2 ; same as XMI1
 
 * folding sinks and NMOS cascodes, 0.5 uA left in each cascode branch
-XMN1 f1 vbn avss avss sg13_hv_nmos w=3u l=20u     ; 1.5 uA sink; strong inversion and 60 um2 keep its noise below the pair's
-XMN2 f2 vbn avss avss sg13_hv_nmos w=3u l=20u     ; same as XMN1
+XMN1 f1 vbn s1 avss sg13_hv_nmos w=3u l=20u       ; 1.5 uA sink; strong inversion and 60 um2 keep its noise below the pair's
+XRS1 s1 avss avss rppd w=0.5u l=128u              ; 67 kOhm, 0.1 V: the sinks' VT mismatch set most of the offset
+XMN2 f2 vbn s2 avss sg13_hv_nmos w=3u l=20u       ; same as XMN1
+XRS2 s2 avss avss rppd w=0.5u l=128u              ; same as XRS1
 XMC1 o1 ibias f1 avss sg13_hv_nmos w=2u l=1u      ; cascode, short L keeps f1 low for the input pair
 XMC2 o2 ibias f2 avss sg13_hv_nmos w=2u l=1u      ; same as XMC1
 

@@ -24,7 +24,7 @@ SEL_VBG SEL_PTAT SEL_VOUT FORCE (DVDD) ------------+   +---------- vout <-------
 | Block | File | Function |
 |---|---|---|
 | bg_core | ip/bg_core.spice | Cascoded PMOS mirrors on vg into Q1 (1 unit), R1 + Q2 (8 units) and R2 + trim + Q3, 4 uA each; vptat branch; PTAT bias currents for bg_erramp (2 uA) and ref_buffer (4 uA); 2 us output filter (200 kOhm rhigh, 8 pF, and the 2 pF hold at bufin) |
-| bg_erramp | ip/bg_erramp.spice | Folded PMOS-input first stage, PMOS common-source second stage, so vg follows AVDD above the loop's dominant pole |
+| bg_erramp | ip/bg_erramp.spice | Folded PMOS-input first stage whose sinks are degenerated in rppd against offset, PMOS common-source second stage, so vg follows AVDD above the loop's dominant pole |
 | bg_startup | ip/bg_startup.spice | Pulls vg down while the core carries no current; a weak always-on branch keeps it armed |
 | bg_trim | ip/bg_trim.spice | 5-bit rppd ladder with NMOS bypass switches; a high bit removes its segment, so VOUT falls as the code rises |
 | ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled cascoded flipped-voltage followers, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 1 pF and 1 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.45 pF; PMOS force pair on only in force mode |
@@ -86,9 +86,6 @@ is listed in signoff/pending with its reason.
 
 signoff/pending lists every open row with its best figure, and each part not built yet.
 
-* tc_mismatch: mean plus three sigma of the trimmed TC is 63.6 ppm/C against 60 over the 30
-  samples at typical. The error amplifier's offset sets it; the design notes record three
-  attempts.
 * The normal-mode input window misses its own 100 mV margin at two block crossings outside
   signoff (78 mV at ss MOS with bcs passives, 84 mV at ss, 125 C and 3.0 V).
 * buffer_gain (75 dB) is a stretch row; the buffer's open-loop gain is 48 to 49 dB.

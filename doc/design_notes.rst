@@ -290,7 +290,8 @@ Untrimmed spread of 21.5 mV sigma
    help, and only more instances average the error. Q1, Q2 and Q3 are now 4, 32 and 4
    instances at the same currents, which lowers the error of VT*ln(8) by half. Q3's VBE falls by
    VT*ln(4) at the lower density, and R2 is longer by ln(4)/ln(8) of R1 to add that back as PTAT,
-   so R2/R1 is 6.82 at code 16. The same twelve seeds went from 15.8 to 12.7 mV.
+   so R2/R1 is 6.82 at code 16. The same twelve seeds went from 15.8 to 12.7 mV, and over the 30
+   samples the sigma is 12.1 mV, 1.155 to 1.227 V at three sigma (dc, typical, CI run).
 
 Trimmed TC over mismatch of 63.6 ppm/C
    With the bipolars split, the 30 samples at typical gave a mean of 21.9 ppm/C and a sigma of

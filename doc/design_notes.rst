@@ -252,8 +252,9 @@ Kick drift of 0.36 mV at slow
    With the first 2 pF hold added to the filter's 10 pF, the filter's time constant grew by a
    fifth, and at slow (rhigh at wcs and -40 C) VOUT still moved by 0.36 mV in the 9.5 us before
    the first kick (kick, slow). With the filter capacitor cut to keep 10 pF in all it was
-   0.102 mV, because the slow corner's start-up takes 29 us and its filter about 3 us. The kick train now starts
-   60 us after the ramp ends instead of 50 us, and the drift is 0.013 mV (kick, slow).
+   0.102 mV, because the slow corner's start-up takes 29 us and its filter about 3 us. The kick
+   train now starts 60 us after the ramp ends instead of 50 us, and the drift is 0.013 mV
+   (kick, slow).
 
 Bandgap loop margin of 38 degrees
    The error amplifier's second stage sank its current through a mirror of ibias. Because
@@ -284,14 +285,14 @@ Force pair breaking the follower
 Untrimmed spread of 21.5 mV sigma
    Over 30 samples at typical the untrimmed VOUT spread with a sigma of 21.5 mV, so mean plus
    and minus three sigma (1.134 to 1.264 V) left the row's 1.152 to 1.248 V (dc, typical). Runs
-   of the same seeds with one model class at a time in its mismatch section gave 17.8 mV from
-   the bipolars, 5.6 mV from the MOS devices and 0.7 mV from the resistors. The kit gives every
+   of twelve seeds with one model class at a time in its mismatch section gave 17.8 mV from
+   the bipolars, 5.6 mV from the MOS devices and 0.7 mV from the resistors (dc, typical). The kit gives every
    npn13G2 instance an area error of 10 % sigma whatever its Nx, so a larger emitter does not
    help, and only more instances average the error. Q1, Q2 and Q3 are now 4, 32 and 4
    instances at the same currents, which lowers the error of VT*ln(8) by half. Q3's VBE falls by
    VT*ln(4) at the lower density, and R2 is longer by ln(4)/ln(8) of R1 to add that back as PTAT,
-   so R2/R1 is 6.82 at code 16. The same twelve seeds went from 15.8 to 12.7 mV, and over the 30
-   samples the sigma is 12.1 mV, 1.155 to 1.227 V at three sigma (dc, typical, CI run).
+   so R2/R1 is 6.82 at code 16. The same twelve seeds went from 15.8 to 12.7 mV, and over
+   the 30 samples the sigma is 12.1 mV, 1.155 to 1.227 V at three sigma (dc, typical, CI run).
 
 Trimmed TC over mismatch of 63.6 ppm/C
    With the bipolars split, the 30 samples at typical gave a mean of 21.9 ppm/C and a sigma of

@@ -103,8 +103,8 @@ and minus three sigma.
 | vout_untrimmed (V, code 16) | 1.152 to 1.248 | 1.191 | 0.0121 | 1.155 to 1.227 | dc |
 
 The drawn buffer has its own configuration, signoff/ref_buffer.toml. Its DRC and LVS are clean,
-and the extracted netlist gives buffer_pm_drawn of 73.4, 75.2 and 70.0 degrees at typical, slow and fast
-(buffer_loop). The planted circuit fault (a Miller capacitor typed ten times too small) makes
+and the extracted netlist gives buffer_pm_drawn of 73.4, 75.2 and 70.0 degrees at typical, slow
+and fast (buffer_loop). The planted circuit fault (a Miller capacitor typed ten times too small) makes
 bg_loop_pm fail, and the planted layout fault (the input array one unit short) makes LVS fail,
 as they must.
 

@@ -111,8 +111,8 @@ Corner crossings
 ``make crossings`` runs each block's shortest benches outside signoff on the schematic netlists,
 three at a time, with the kit's corner sections set directly. Supplies are 3.0 V and 1.08 V at
 the hot and low-supply crossings, 3.6 V and 1.32 V at ff and -40 C, and 3.3 V and 1.2 V
-otherwise. Every run below reached its end (build/crossings/summary.txt, sources of commit
-4f400dc, the netlists of this release).
+otherwise. Every run below reached its end (build/crossings/summary.txt, from the netlists of this
+release).
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ otherwise. Every run below reached its end (build/crossings/summary.txt, sources
      - Start-up (us), VOUT (V)
      - Force exit (us)
    * - ss, 125 C, 3.0 V
-     - 72.7
+     - 61.5
      - 74.1
      - 72.5, 4.4
      - **84.3**
@@ -134,7 +134,7 @@ otherwise. Every run below reached its end (build/crossings/summary.txt, sources
      - 19.9, 1.194
      - 8.4
    * - ff, -40 C, 3.6 V
-     - 63.9
+     - 59.7
      - 74.3
      - 75.1, 2.1
      - 124.3
@@ -142,7 +142,7 @@ otherwise. Every run below reached its end (build/crossings/summary.txt, sources
      - 22.1, 1.196
      - 8.2
    * - ff, 125 C, 3.0 V
-     - 69.8
+     - 66.3
      - 73.0
      - 71.9, 3.6
      - 174.3
@@ -150,7 +150,7 @@ otherwise. Every run below reached its end (build/crossings/summary.txt, sources
      - 19.3, 1.195
      - 8.1
    * - sf, 27 C
-     - 70.5
+     - 64.6
      - 74.4
      - 74.0, 2.5
      - 116.6
@@ -158,7 +158,7 @@ otherwise. Every run below reached its end (build/crossings/summary.txt, sources
      - 21.1, 1.197
      - 8.2
    * - fs, 27 C
-     - 74.1
+     - 69.2
      - 74.2
      - 74.6, 2.8
      - 166.5
@@ -166,7 +166,7 @@ otherwise. Every run below reached its end (build/crossings/summary.txt, sources
      - 21.3, 1.197
      - 8.1
    * - ff, passives wcs, 27 C
-     - 72.4
+     - 67.7
      - 75.5
      - 75.8, 2.2
      - 207.0
@@ -174,7 +174,7 @@ otherwise. Every run below reached its end (build/crossings/summary.txt, sources
      - 26.0, 1.203
      - 10.3
    * - ss, passives bcs, 27 C
-     - 70.4
+     - 64.7
      - 72.8
      - 72.2, 3.1
      - **78.2**

@@ -1,5 +1,5 @@
 kick: whole macro from an AVDD ramp, then ten 2 pF DAC kicks at 1 MHz
-* the kicks start 60 us after the ramp ends, because the filter takes about 3 us at slow
+* the kicks start 60 us after the ramp ends: at slow the start-up takes 29 us and the filter about 3 us
 .param ramp=10u tkick=70u
 .csparam tkick={tkick}
 .csparam tstop={tkick+10u}

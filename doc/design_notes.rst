@@ -6,6 +6,8 @@ failure met so far, with its cause and its fix. Figures come from ngspice on the
 The macro benches simulate the schematic netlists of ip/ for every block except ref_buffer,
 which is simulated from its extracted layout (``make layout``, then signoff's extraction), and
 each figure names the bench and corner of the ``signoff sim`` or ``signoff run`` that made it.
+A figure marked "experiment" comes from ngspice run directly on a copy of such a signoff deck
+with the one change named beside it (a device resized, a model section swapped, a seed set).
 The block crossings of ``make crossings`` use the schematic of every block. Figures of a
 failure describe the netlist before its fix.
 
@@ -41,13 +43,14 @@ at typical, 41.5 at slow), where the core alone gave 13.1 ppm/C. The buffer's 48
 leaves the tap 4.2 mV below bufin, so the trim raised vbg about 5 mV above the core's zero-TC
 level to reach 1.200 V, and that offset alone tilts the output by about 16 ppm/C.
 
-We therefore set both ratios for the whole macro. A tc_trim run at typical with fixed codes
-gave 11.7 ppm/C at code 19 and a flattest curve near code 18.5, at 1.1924 V. R2 was made 2.45
-trim units shorter (R2/R1 = 6.15 at code 16), which moves that flat curve to mid code, and the
-divider is 4 units over 26 (gain 1.1538), which lifts it to 1.200 V. The trimmed output became
-a shallow arch with its top near 65 C, 15.8 ppm/C at typical (tc_trim, typical, 3.3 V). With
-the bipolars split into more instances (see Untrimmed spread below) R2/R1 is 6.82 at code 16,
-and the figure is 13.9 ppm/C (tc_trim, typical, 3.3 V).
+We therefore set both ratios for the whole macro. A tc_trim run at typical with the code held
+fixed (experiment, schematic buffer) gave 11.7 ppm/C at code 19 and a flattest curve near code
+18.5, at 1.1924 V. R2 was made 2.45 trim units shorter (R2/R1 = 6.15 at code 16), which moves
+that flat curve to mid code, and the divider is 4 units over 26 (gain 1.1538), which lifts it
+to 1.200 V. The trimmed output became a shallow arch with its top near 65 C, 15.8 ppm/C at
+typical (tc_trim, typical, 3.3 V, signoff sim). With the bipolars split into more instances (see
+Untrimmed spread below) R2/R1 is 6.82 at code 16, and the figure is 13.9 ppm/C (tc_trim,
+typical, 3.3 V, CI run).
 
 Trim polarity
 -------------
@@ -67,10 +70,11 @@ the input gates at tap would otherwise add a pole. On its own it made the divide
 from 26/30 at DC to nearly 1 at high frequency. A large step then arrived in two parts: a fast
 one to VOUT = bufin, and the last 13 percent with the divider's own time constant of about
 270 ns. The force-mode step at slow reached only 7.7 V/us from 10 to 90 percent (slew, slow,
-extracted buffer). XCLO (0.45 pF from tap to avss) with the input gates' 0.17 pF makes the
-capacitive ratio equal to the resistive one, so the divider is flat at every frequency. With
-the hold switched off in force mode (see Observe recovery below) the slew rate at slow is
-14.1 V/us (slew, slow).
+extracted buffer). XCLO (0.45 pF from tap to avss) with the input gates, which we estimate at
+0.17 pF from their area, makes the capacitive ratio about equal to the resistive one. In an
+experiment at slow with the 2 pF hold of that time, 0.3, 0.45 and 0.6 pF gave 10.1, 10.8 and
+11.4 V/us. With the hold switched off in force mode (see Observe recovery below) the slew
+rate at slow is 14.1 V/us (slew, slow, CI run).
 
 Simulator practice
 ------------------
@@ -85,20 +89,21 @@ Simulator practice
   issue it again.
 * The optran steps are held to 10 ns. With 100 ns steps the transient stopped on a timestep
   error in Q1 at typical models, -40 C and 3.6 V with the extracted buffer, while 50 ns, 20 ns
-  and a plain ``tran 100n 200u uic`` all passed. The transient operating point takes its
-  minimum step from the task, which is zero, so a step that does not converge is cut without
-  limit.
+  and a plain ``tran 100n 200u uic`` all passed. In ngspice's source (optran.c) the
+  transient operating point cuts a failing step by eight until it falls below the circuit's
+  minimum step. We did not find why 100 ns fails where 50 ns passes.
 * The first point of a DC sweep stops the same way in its transient operating point even with
   10 ns steps. cm_range, dc and tc_trim therefore use transients from zero (``uic``) with 20 ns
   steps: cm_range sweeps the window input as a 10 mV/us ramp, and tc_trim starts the macro
   once for every trim step and temperature and takes the mean of the last 2 us. Its print of
-  the drift over the 10 us before shows that each point has settled (below 40 uV at typical).
+  the drift over the 10 us before shows how far each point has settled: below 10 uV at
+  typical and up to 136 uV at slow, where the -40 C point settles last (tc_trim, CI run).
 * With 100 ns steps one start-up in twelve stopped on a timestep error named at Q1 while the
   extracted buffer slewed VOUT up (tc_trim, typical, -25 C), and so did one dc sample in
-  thirty. Q1 sat at its normal level, and
-  the run passed with 50 or 20 ns steps, with gmin at 1e-15, or with the extraction's
-  capacitors removed. The error comes from the step control around that fast edge, not from
-  Q1, so the start-up transients hold their steps to 20 ns.
+  thirty. Q1 sat at its normal level, and in experiments the run passed with 50 or 20 ns
+  steps, with gmin at 1e-15, or with the extraction's capacitors removed. The error comes from
+  the step control around that fast edge, not from Q1, so the start-up transients hold their
+  steps to 20 ns.
 * signoff voids a ``.dc temp`` sweep at slow and fast, because ngspice logs it once at the
   nominal temperature. tc_trim sets ``option temp`` before each transient instead.
 * A result is the last point of a transient or an operating point whose printed level shows
@@ -111,8 +116,8 @@ Corner crossings
 ``make crossings`` runs each block's shortest benches outside signoff on the schematic netlists,
 three at a time, with the kit's corner sections set directly. Supplies are 3.0 V and 1.08 V at
 the hot and low-supply crossings, 3.6 V and 1.32 V at ff and -40 C, and 3.3 V and 1.2 V
-otherwise. Every run below reached its end (build/crossings/summary.txt, from the netlists of this
-release).
+otherwise. Every run below reached its end (build/crossings/summary.txt, from the netlists of
+this release).
 
 .. list-table::
    :header-rows: 1
@@ -240,13 +245,14 @@ Observe recovery of 102.8 us
    * The force path then charged the 2 pF through its switches, and the slew rate at slow fell
      to 7.7 V/us. Force switches twice as wide brought it back, but at fast (125 C) the gate-
      induced drain leakage of the PMOS switches on bufin charged the hold by 2.8 mV in 105 us,
-     and the row read 105 us again (mux, fast). Runs with single switches resized showed that
-     the leakage scales with the PMOS width, about 0.5 mV per um in 105 us.
+     and the row read 105 us again (mux, fast). Runs with single switches resized (experiment)
+     showed that the leakage scales with the PMOS width, about 0.5 mV per um in 105 us.
    * The hold is now 8 pF behind an NMOS switch gated by force_n, closed in normal and observe
      modes and open in force mode, and the force switches have their first widths. The force
      path sees only the buffer's input, the leakage moves the hold by 0.46 mV in 105 us at
-     fast, and the step on entry is 0.11 mV. The filter capacitor is 2 pF, so that Rf still sees
-     10 pF with the path closed.
+     fast, and the step on entry is 0.11 mV (experiment, mux deck at fast). The CI run reads
+     0 us at every corner. The filter capacitor is 2 pF, so that Rf still sees 10 pF with the
+     path closed.
 
 Kick drift of 0.36 mV at slow
    With the first 2 pF hold added to the filter's 10 pF, the filter's time constant grew by a
@@ -285,35 +291,40 @@ Force pair breaking the follower
 Untrimmed spread of 21.5 mV sigma
    Over 30 samples at typical the untrimmed VOUT spread with a sigma of 21.5 mV, so mean plus
    and minus three sigma (1.134 to 1.264 V) left the row's 1.152 to 1.248 V (dc, typical). Runs
-   of twelve seeds with one model class at a time in its mismatch section gave 17.8 mV from
-   the bipolars, 5.6 mV from the MOS devices and 0.7 mV from the resistors (dc, typical). The kit gives every
-   npn13G2 instance an area error of 10 % sigma whatever its Nx, so a larger emitter does not
-   help, and only more instances average the error. Q1, Q2 and Q3 are now 4, 32 and 4
-   instances at the same currents, which lowers the error of VT*ln(8) by half. Q3's VBE falls by
-   VT*ln(4) at the lower density, and R2 is longer by ln(4)/ln(8) of R1 to add that back as PTAT,
-   so R2/R1 is 6.82 at code 16. The same twelve seeds went from 15.8 to 12.7 mV, and over
-   the 30 samples the sigma is 12.1 mV, 1.155 to 1.227 V at three sigma (dc, typical, CI run).
+   of twelve seeds with one model class at a time in its mismatch section (experiment) gave
+   17.8 mV from the bipolars, 5.6 mV from the MOS devices and 0.7 mV from the resistors. The
+   kit gives every npn13G2 instance an area error of 10 % sigma whatever its Nx, so a larger
+   emitter does not help, and only more instances average the error. Q1, Q2 and Q3 are now 4,
+   32 and 4 instances at the same currents, which lowers the error of VT*ln(8) by half. Q3's
+   VBE falls by VT*ln(4) at the lower density, and R2 is longer by ln(4)/ln(8) of R1 to add that
+   back as PTAT, so R2/R1 is 6.82 at code 16. The same twelve seeds went from 15.8 to 12.7 mV
+   (experiment), and over the 30 samples the sigma is 12.1 mV, 1.155 to 1.227 V at three sigma
+   (dc, typical, CI run).
 
 Trimmed TC over mismatch of 63.6 ppm/C
    With the bipolars split, the 30 samples at typical gave a mean of 21.9 ppm/C and a sigma of
-   13.9, so mean plus three sigma was 63.6 ppm/C against 60 (tc_trim, typical, 30 samples).
+   13.9, so mean plus three sigma was 63.6 ppm/C against 60 (tc_trim, typical, 30 samples, an
+   earlier CI run).
    The one-point trim cancels errors of PTAT shape, but a constant offset at the error
    amplifier's input reaches vbg times 1 + R2/R1 and turns into slope once the trim has removed
    it at 27 C. Runs with MOS mismatch alone gave an offset sigma of 0.75 mV at va - vb (dc,
-   15 seeds). Four times the area of the input pair or of the loads left it unchanged, and four
-   times the area of the folding sinks brought it to 0.46 mV, so the sinks set most of it. The
+   15 seeds, experiment). Four times the area of the input pair or of the loads left it
+   unchanged, and four times the area of the folding sinks brought it to 0.46 mV (experiments),
+   so the sinks set most of it. The
    attempts:
 
    #. Trim ratio and divider set for the whole macro, bipolars 1, 8 and 1: 57.7 ppm/C, met,
-      but the untrimmed row missed (sigma 21.5 mV).
+      but the untrimmed row missed (sigma 21.5 mV) (tc_trim and dc, typical, 30 samples).
    #. Bipolars 4, 32 and 4, which the untrimmed row needs: 63.6 ppm/C. R2/R1 rose from 6.15 to
       6.82, and with it the gain from the amplifier's offset to vbg.
    #. Folding sinks and their bias mirror nine times larger at the same W/L (9u/60u): offset
-      sigma 0.39 mV, but the bandgap loop's margin fell from 72 to 30 degrees at typical
-      (bg_loop), and 2.25 times the area still gave 54 degrees. Not kept.
+      sigma 0.39 mV (experiment), but the bandgap loop's margin fell from 72 to 30 degrees at
+      typical (bg_loop, signoff sim), and 2.25 times the area still gave 54 degrees
+      (experiment). Not kept.
    #. The sinks and their bias mirror degenerated by 0.1 V in rppd: offset sigma 0.52 mV at a
-      margin of 67 degrees (0.2 V gave 0.44 mV at 62 degrees, rhigh 0.42 mV at 60). Kept, and
-      the row reads 47.7 ppm/C, a mean of 18.7 and a sigma of 9.65 (tc_trim, typical, 30 samples).
+      margin of 67 degrees (experiments; 0.2 V gave 0.44 mV at 62 degrees, rhigh 0.42 mV at
+      60). Kept, and the row reads 47.7 ppm/C, a mean of 18.7 and a sigma of 9.65 (tc_trim,
+      typical, 30 samples, CI run).
 
 Normal-mode window of 60 mV
    The lower edge of the followers' window (VGS1 + VDSAT2) lay 60 mV below V0 at typical. Wider

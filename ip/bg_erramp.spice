@@ -1,7 +1,7 @@
 * bg_erramp: two-stage Miller amplifier, folded PMOS-input first stage, PMOS common-source second stage
 * inp to out is non-inverting. out (vg) is driven from AVDD by XMS, so above the dominant pole it
-* follows AVDD ripple through the Miller capacitor. Its noise reaches VOUT times (1 + R2/R1) * 1.142,
-* about 8.4, so the input pair, the folding sinks and the loads are large and long.
+* follows AVDD ripple through the Miller capacitor. Its noise reaches VOUT times (1 + R2/R1) * 1.154,
+* about 9.0, so the input pair, the folding sinks and the loads are large and long.
 .subckt bg_erramp avdd avss inp inn out ibias
 
 * bias: ibias (2 uA PTAT from bg_core) through two stacked NMOS diodes

@@ -88,7 +88,7 @@ XRLO24 lo23 lo24 avss rppd w=0.5u l=37.5u         ; R_low unit
 XRLO25 lo24 lo25 avss rppd w=0.5u l=37.5u         ; R_low unit
 XRLO26 lo25 avss avss rppd w=0.5u l=37.5u         ; R_low unit
 XCUP fb tap cap_cmim w=51.6u l=51.6u                 ; 4 pF: divider pole and zero near 0.5 MHz, flat at crossover
-XCLO tap avss cap_cmim w=17.3u l=17.3u               ; 0.45 pF: with 0.17 pF of input gates 4/26 of XCUP, so the ratio holds at all frequencies
+XCLO tap avss cap_cmim w=17.3u l=17.3u               ; 0.45 pF: with the input gates, estimated at 0.17 pF, about 4/26 of XCUP, so the ratio holds at all frequencies
 
 * force pair, PMOS, on only while force_hv is high. Tail 160 uA, output mirrors 4 times each side:
 * 12 V/us at slow between 0.8 and 1.6 V (10 to 90 percent); mirrors of 8 cost the phase margin.

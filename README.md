@@ -23,12 +23,12 @@ SEL_VBG SEL_PTAT SEL_VOUT FORCE (DVDD) ------------+   +---------- vout <-------
 
 | Block | File | Function |
 |---|---|---|
-| bg_core | ip/bg_core.spice | Cascoded PMOS mirrors on vg into Q1 (1 unit), R1 + Q2 (8 units) and R2 + trim + Q3, 4 uA each; vptat branch; PTAT bias currents for bg_erramp (2 uA) and ref_buffer (4 uA); 2 us output filter (200 kOhm rhigh, 8 pF, and the 2 pF hold at bufin) |
+| bg_core | ip/bg_core.spice | Cascoded PMOS mirrors on vg into Q1 (4 instances), R1 + Q2 (32 instances) and R2 + trim + Q3 (4 instances), 4 uA each; vptat branch; PTAT bias currents for bg_erramp (2 uA) and ref_buffer (4 uA); 2 us output filter (200 kOhm rhigh, 2 pF, and test_mux's 8 pF hold behind the closed path) |
 | bg_erramp | ip/bg_erramp.spice | Folded PMOS-input first stage whose sinks are degenerated in rppd against offset, PMOS common-source second stage, so vg follows AVDD above the loop's dominant pole |
 | bg_startup | ip/bg_startup.spice | Pulls vg down while the core carries no current; a weak always-on branch keeps it armed |
 | bg_trim | ip/bg_trim.spice | 5-bit rppd ladder with NMOS bypass switches; a high bit removes its segment, so VOUT falls as the code rises |
 | ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled cascoded flipped-voltage followers, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 1 pF and 1 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.45 pF; PMOS force pair on only in force mode |
-| test_mux | ip/test_mux.spice | DVDD-to-AVDD select shifters that hold every switch open without DVDD, fixed observe priority, break-before-make force path fed forward, T-switches; bufin holds on 2 pF while VBG is observed |
+| test_mux | ip/test_mux.spice | DVDD-to-AVDD select shifters that hold every switch open without DVDD, fixed observe priority, break-before-make force path fed forward, T-switches; bufin holds on 8 pF while VBG is observed, behind a switch that opens in force mode |
 | misabref | ip/misabref.spice | Top level with estimated loads on the wiring between blocks |
 
 ## Pins
@@ -45,7 +45,7 @@ SEL_VBG SEL_PTAT SEL_VOUT FORCE (DVDD) ------------+   +---------- vout <-------
 
 The select and force inputs are ports of misabref until the serial test-access controller
 drives them inside the macro. Observe VBG also opens the path from the filter to the buffer,
-and bufin holds its level on 2 pF, so VOUT stays within 1 mV while the tester loads vbg.
+and bufin holds its level on 8 pF, so VOUT stays within 1 mV while the tester loads vbg.
 
 ## Layout
 
@@ -104,9 +104,9 @@ and minus three sigma.
 
 The drawn buffer has its own configuration, signoff/ref_buffer.toml. Its DRC and LVS are clean,
 and the extracted netlist gives buffer_pm_drawn of 73.4, 75.2 and 70.0 degrees at typical, slow
-and fast (buffer_loop). The planted circuit fault (a Miller capacitor typed ten times too small) makes
-bg_loop_pm fail, and the planted layout fault (the input array one unit short) makes LVS fail,
-as they must.
+and fast (buffer_loop). The planted circuit fault (a Miller capacitor typed ten times too
+small) makes bg_loop_pm fail, and the planted layout fault (the input array one unit short)
+makes LVS fail, as they must (CI run).
 
 ## Use
 

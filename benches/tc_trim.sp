@@ -60,24 +60,16 @@ let vout_min = 10
 let vout_max = 0
 let tc_ppm_per_c = 0
 
-* trim: successive approximation at 27 C, since VOUT falls as the code rises
+* trim at 27 C: steps 1 to 5 find by successive approximation the highest code with VOUT above
+* 1.200 V (VOUT falls as the code rises), steps 6 and 7 make sure that code and the next are
+* measured, and the nearer of the two is kept
 option temp=27
-while bit >= 1
+let step = 1
+while step <= 7
   let trial = code + bit
-  alter VCODE dc=$&trial
-  tran 20n 60u 0 20n uic
-  meas tran level avg v(vout) from=58u to=60u
-  let codes[trial] = level
-  let measured[trial] = 1
-  if level > 1.2
-    let code = trial
+  if step > 5
+    let trial = code + step - 6
   end
-  let bit = bit/2
-end
-
-* the nearer of the two codes around 1.200 V
-let trial = code
-while trial <= code + 1
   if trial < 32
     if measured[trial] = 0
       alter VCODE dc=$&trial
@@ -86,16 +78,26 @@ while trial <= code + 1
       let codes[trial] = level
       let measured[trial] = 1
     end
-    if abs(codes[trial] - 1.2) < abs(vout_trimmed_v - 1.2)
-      let trim_code = trial
-      let vout_trimmed_v = codes[trial]
+    if step <= 5
+      if codes[trial] > 1.2
+        let code = trial
+      end
+      let bit = bit/2
+    end
+    if step > 5
+      if abs(codes[trial] - 1.2) < abs(vout_trimmed_v - 1.2)
+        let trim_code = trial
+        let vout_trimmed_v = codes[trial]
+      end
     end
   end
-  let trial = trial + 1
+  let step = step + 1
 end
 
-* the chosen code from -40 to 125 C
+* the chosen code from -40 to 125 C; the box includes the 27 C point
 alter VCODE dc=$&trim_code
+let vout_min = vout_trimmed_v
+let vout_max = vout_trimmed_v
 foreach t -40 -25 -10 5 20 35 50 65 80 95 110 125
   option temp=$t
   tran 20n 60u 0 20n uic

@@ -254,6 +254,21 @@ Observe recovery of 102.8 us
      0 us at every corner. The filter capacitor is 2 pF, so that Rf still sees 10 pF with the
      path closed.
 
+Slew rate of 7.7 V/us at slow
+   With the extracted buffer and the first 2 pF hold on bufin, the force-mode step at slow
+   reached 7.7 V/us from 10 to 90 percent (slew, slow). Two causes added up: the divider's
+   doublet left the last 13 percent of the step to a 270 ns time constant, and the force
+   switches charged the hold with about 25 ns. XCLO makes the divider flat (see Divider
+   compensation), and the hold now opens in force mode, so the row reads 14.1 V/us (slew, slow,
+   CI run).
+
+Errors in the rewritten benches
+   The first transient tc_trim named its temperature loop variable ``temp``, and ngspice
+   reported "bad type given for option temp" at every point, which voids a run. The variable
+   is now ``t``. The first transient cm_range took its measures before ``linearize``, which
+   makes a new plot without them, so every later line failed. The measures are now taken on the
+   linearized plot. Both were found in the bench's first run at typical.
+
 Kick drift of 0.36 mV at slow
    With the first 2 pF hold added to the filter's 10 pF, the filter's time constant grew by a
    fifth, and at slow (rhigh at wcs and -40 C) VOUT still moved by 0.36 mV in the 9.5 us before

@@ -6,6 +6,7 @@ cm_range: buffer input window with the force pair off, and force-mode tracking t
 .include ../ip/test_mux.spice
 .include ../ip/ref_buffer.spice
 .include ../ip/misabref.spice
+.include misabref_tac.inc
 
 * supplies through 10 ohm into 1 uF, a 10 us ramp from zero
 VAVDD avdd_src 0 {vdd}
@@ -33,17 +34,15 @@ XWDEC window_out 0 cap_cmim w=129.1u l=129.1u
 
 * force mode through the macro after the window sweeps, ATEST from the tester through 1 kOhm.
 * ATEST stays at 0 V until then, because a driven ATEST back-powers AVDD through the mux's PMOS
-* junctions during the start-up. ATEST is preset near bufin, FORCE rises, ATEST goes to 0.8 V and
+* junctions during the start-up. ATEST is preset near bufin, a frame loads force mode at 345 us, ATEST goes to 0.8 V and
 * then ramps to 1.6 V at 4 mV/us, slow against the loop.
-VSEL sel_low 0 0
-RSV sel_low sel_vbg 1k
-RSP sel_low sel_ptat 1k
-RSO sel_low sel_vout 1k
-VFORCE force_src 0 PWL(0 0 345u 0 345.003u {dvdd})
-RSF force_src force 1k
+VRST rst_src 0 PWL(0 0 20u 0 20.003u {dvdd})
+RRST rst_src rst_n 1k
+.include cm_range_frames.inc
 VTEST atest_src 0 PWL(0 0 340u 0 343u 1.05 350u 1.05 355u 0.8 360u 0.8 560u 1.6)
 RTEST atest_src atest 1k
-XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 sel_vbg sel_ptat sel_vout force misabref
+XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 tck tdi tld rst_n tdo misabref
+CTDO tdo 0 1p
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
 .control

@@ -6,6 +6,7 @@ RDVDD dvdd_src dvdd 1
 RMETER atest 0 1G
 
 .include macro_idle.inc
+.include misabref_tac.inc
 
 .control
 save v(vout) v(xdut.bufin) v(xdut.xbuf.tap)

@@ -6,6 +6,7 @@ mux: enter observe VBG with ATEST at 0 V behind 100 pF, then leave force mode wi
 .include ../ip/test_mux.spice
 .include ../ip/ref_buffer.spice
 .include ../ip/misabref.spice
+.include misabref_tac.inc
 
 VAVDD avdd_src 0 PWL(0 0 10u {vdd})
 RAVDD avdd_src avdd 1
@@ -18,15 +19,11 @@ RT2 trim2 0 10k
 RT1 trim1 0 10k
 RT0 trim0 0 10k
 
-* selects from DVDD-level drivers with 3 ns edges
-* observe VBG from 60 to 165 us; force from 175 to 200 us
-VSELV selv_src 0 PWL(0 0 60u 0 60.003u {dvdd} 165u {dvdd} 165.003u 0)
-RSV selv_src sel_vbg 1k
-VSEL sel_low 0 0
-RSP sel_low sel_ptat 1k
-RSO sel_low sel_vout 1k
-VFORCE force_src 0 PWL(0 0 175u 0 175.003u {dvdd} 200u {dvdd} 200.003u 0)
-RSF force_src force 1k
+* controller out of reset once DVDD is up; frames at 10 MHz load observe VBG at 60 us, normal
+* mode at 165 us, force at 175 us and normal mode again at 200 us
+VRST rst_src 0 PWL(0 0 17u 0 17.003u {dvdd})
+RRST rst_src rst_n 1k
+.include mux_frames.inc
 
 * tester: 100 pF and a 1 GOhm meter at ATEST, left at 0 V; from 170 us its source drives
 * ATEST through 1 kOhm, preset to 1.05 V, then 0.8 V from 180 us, still driven when force ends
@@ -38,7 +35,8 @@ STEST atest_src atest_drv tester_on 0 tester_switch
 .model tester_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 RTEST atest_drv atest 1k
 
-XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 sel_vbg sel_ptat sel_vout force misabref
+XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 tck tdi tld rst_n tdo misabref
+CTDO tdo 0 1p
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
 .control

@@ -6,6 +6,7 @@ slew: force mode, ATEST steps 0.8 to 1.6 to 0.8 V, VOUT into 25 pF
 .include ../ip/test_mux.spice
 .include ../ip/ref_buffer.spice
 .include ../ip/misabref.spice
+.include misabref_tac.inc
 
 VAVDD avdd_src 0 PWL(0 0 10u {vdd})
 RAVDD avdd_src avdd 1
@@ -18,20 +19,18 @@ RT2 trim2 0 10k
 RT1 trim1 0 10k
 RT0 trim0 0 10k
 
-VSEL sel_low 0 0
-RSV sel_low sel_vbg 1k
-RSP sel_low sel_ptat 1k
-RSO sel_low sel_vout 1k
-
-* FORCE asserted at 30 us with ATEST preset near bufin
-VFORCE force_src 0 PWL(0 0 30u 0 30.003u {dvdd})
-RSF force_src force 1k
+* controller out of reset once DVDD is up; a frame loads force mode at 30 us, with ATEST preset
+* near bufin
+VRST rst_src 0 PWL(0 0 17u 0 17.003u {dvdd})
+RRST rst_src rst_n 1k
+.include slew_frames.inc
 
 * tester: preset 1.04 V, 0.8 V at 35 us, steps at 40 and 44 us with 5 ns edges
 VTEST atest_src 0 PWL(0 1.04 35u 1.04 35.1u 0.8 40u 0.8 40.005u 1.6 44u 1.6 44.005u 0.8)
 RTEST atest_src atest 1k
 
-XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 sel_vbg sel_ptat sel_vout force misabref
+XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 tck tdi tld rst_n tdo misabref
+CTDO tdo 0 1p
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
 .control

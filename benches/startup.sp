@@ -6,9 +6,11 @@ startup: whole macro from an AVDD ramp, DVDD after AVDD and DVDD first
 .include ../ip/test_mux.spice
 .include ../ip/ref_buffer.spice
 .include ../ip/misabref.spice
+.include misabref_tac_reset.inc
 
-* order 0: DVDD ramps once AVDD is up, selects driven low
-* order 1: DVDD is up before AVDD starts, selects left floating
+* order 0: DVDD ramps once AVDD is up, controller held in reset
+* order 1: DVDD is up before AVDD starts, tester pins left open behind 1 GOhm
+* Both orders run in one deck, so the controller is its reset view.
 .param ramp=10u order=0
 .param avdd_start={1n + order*10u}
 .param dvdd_start={1n + (1-order)*(ramp+5u)}
@@ -26,15 +28,16 @@ RT2 trim2 0 10k
 RT1 trim1 0 10k
 RT0 trim0 0 10k
 
-VSEL sel_low 0 0
-RSV sel_low sel_vbg {select_r}
-RSP sel_low sel_ptat {select_r}
-RSO sel_low sel_vout {select_r}
-RSF sel_low force {select_r}
+VTAC tac_low 0 0
+RTCK tac_low tck {select_r}
+RTDI tac_low tdi {select_r}
+RTLD tac_low tld {select_r}
+RRST tac_low rst_n {select_r}
 
 RMETER atest 0 1G
 
-XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 sel_vbg sel_ptat sel_vout force misabref
+XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 tck tdi tld rst_n tdo misabref
+CTDO tdo 0 1p
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
 .control

@@ -6,6 +6,7 @@ tc_trim: one-point trim at 27 C for 1.200 V at VOUT, then -40 to 125 C
 .include ../ip/test_mux.spice
 .include ../ip/ref_buffer.spice
 .include ../ip/misabref.spice
+.include misabref_tac_reset.inc
 
 VAVDD avdd_src 0 PWL(0 0 10u {vdd})
 RAVDD avdd_src avdd 1
@@ -25,17 +26,19 @@ RT2 trim2_src trim2 10k
 RT3 trim3_src trim3 10k
 RT4 trim4_src trim4 10k
 
-VSEL sel_low 0 0
-RSV sel_low sel_vbg 1k
-RSP sel_low sel_ptat 1k
-RSO sel_low sel_vout 1k
-RSF sel_low force 1k
+* controller held in reset
+VTAC tac_low 0 0
+RTCK tac_low tck 1k
+RTDI tac_low tdi 1k
+RTLD tac_low tld 1k
+RRST tac_low rst_n 1k
 
 * tester holds ATEST low, so the observe switches' leakage is in the figure
 VTEST atest_src 0 0
 RTEST atest_src atest 1k
 
-XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 sel_vbg sel_ptat sel_vout force misabref
+XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 tck tdi tld rst_n tdo misabref
+CTDO tdo 0 1p
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
 .control

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "npn13g2", "rppd", "rhigh", "cap_cmim"}
-TOP_ONLY = {"cparasitic"}
+TOP_ONLY = {"cparasitic", "misabref_tac"}
 MIN_LENGTH_UM = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.4}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 

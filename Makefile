@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all kick test pytest signoff netlists core-sweep crossings layout layout-plot clean
+.PHONY: all kick test pytest signoff netlists core-sweep crossings layout layout-plot logic frames clean
 
 all: kick
 
@@ -16,13 +16,26 @@ netlists:
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: layout
+signoff: layout logic
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log; \
 	  test $${PIPESTATUS[0]} -eq 0 || status=1; \
 	done; exit $$status
 
 test: pytest signoff
+
+# the controller's RTL for the macro runs, loaded by ngspice's d_cosim
+logic: build/logic/misabref_tac.vvp
+
+build/logic/misabref_tac.vvp: logic/misabref_tac.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# tester frames of the benches that change mode, generated and committed
+frames:
+	$(PYTHON) tools/tac_frames.py 60u:vbg 165u:normal 175u:force 200u:normal > benches/mux_frames.inc
+	$(PYTHON) tools/tac_frames.py 30u:force > benches/slew_frames.inc
+	$(PYTHON) tools/tac_frames.py 345u:force > benches/cm_range_frames.inc
 
 # the drawn buffer, from the kit's PCells; the script reads its sizes from ip/ref_buffer.spice
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -41,6 +54,19 @@ core-sweep:
 # block benches at the corner crossings, three ngspice runs at a time (30 to 60 min)
 crossings:
 	tools/crossings.sh
+
+# controller bench in Icarus, and the controller through the stock OpenROAD flow (build/flow)
+.PHONY: logic-bench flow
+LOGIC_BENCH := build/logic_bench
+
+logic-bench:
+	@mkdir -p $(LOGIC_BENCH)
+	@iverilog -g2012 -Wall -o $(LOGIC_BENCH)/misabref_tac_tb.vvp logic/misabref_tac_tb.sv logic/misabref_tac.sv
+	@set -o pipefail; vvp -n $(LOGIC_BENCH)/misabref_tac_tb.vvp | tee $(LOGIC_BENCH)/run.log
+	@grep -q '^reset_unknown_outputs = [0-9]' $(LOGIC_BENCH)/run.log && grep -q '^failures = [0-9]' $(LOGIC_BENCH)/run.log
+
+flow:
+	@bash logic/flow/run_flow.sh
 
 clean:
 	rm -rf build

@@ -67,9 +67,9 @@ let vy = 0
 foreach cw 129.1u 134.2u
   alterparam cw=$cw
   reset
-  * Every operating point is a 200 us transient from zero at full supply, re-issued because reset
+  * Every operating point is a 100 us transient from zero at full supply, re-issued because reset
   * drops it. Steps of 10 ns at most, because longer ones stop on a timestep error in Q1.
-  optran 0 0 0 10n 200u 0
+  optran 0 0 0 10n 100u 0
   op
   let vout_v = v(out)
   print vout_v
@@ -96,6 +96,11 @@ foreach cw 129.1u 134.2u
   let pm_now = 180 + phase_c
   let aol_now = aol[0]
   echo decoupling $cw beta $&beta pm $&pm_now aol $&aol_now crossover $&fc
+  if aol_db = 0
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop_gain.txt loop_db loop_deg
+  end
   if pm_now < pm_deg
     let pm_deg = pm_now
   end

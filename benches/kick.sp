@@ -11,6 +11,7 @@ VDVDD dvdd_src 0 PWL(0 0 {ramp} 0 {ramp+5u} {dvdd})
 RDVDD dvdd_src dvdd 1
 
 .include macro_idle.inc
+.include misabref_tac.inc
 
 * ATEST idle behind the tester's meter
 RMETER atest 0 1G
@@ -63,5 +64,10 @@ meas tran iavdd_avg avg i(vavdd) from=$&tkick to=$&t_end
 let iavdd_ua = -iavdd_avg*1e6
 
 print vout_v vbg_v drift_mv kick_error_mv iavdd_ua
+
+* waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata kick_wave.txt v(vout)
 .endc
 .end

@@ -9,6 +9,7 @@ CDVDD dvdd 0 1u
 RMETER atest 0 1G
 
 .include macro_idle.inc
+.include misabref_tac_reset.inc
 
 * lone resistors, 1 uA through each to read their value
 IRPPD 0 rppd_node DC 1u AC 1
@@ -17,11 +18,11 @@ IRHIGH 0 rhigh_node DC 1u AC 1
 XRHIGH rhigh_node 0 0 rhigh w=1u l=20u
 
 .control
-* Every operating point is a 200 us transient from zero at full supply, with no Newton, gmin or
+* Every operating point is a 100 us transient from zero at full supply, with no Newton, gmin or
 * source stepping first, because those settle the bandgap in no true state. Its steps are held
 * to 10 ns, because longer ones stop on a timestep error in Q1 at some corners. The printed
 * levels show the state reached.
-optran 0 0 0 10n 200u 0
+optran 0 0 0 10n 100u 0
 
 * results live in the const plot, so create them before the first analysis
 let vout_v = 0
@@ -47,6 +48,12 @@ let rhigh_ratio = onoise_spectrum/sqrt(4*boltz*absolute_temp*r_rhigh)
 
 noise v(vout) VAVDD dec 20 10 1meg
 let noise_uvrms = onoise_total*1e6
+
+* density for the datasheet, from the spectrum plot before the integrated one
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 
 let resistor_noise_ratio = rppd_ratio
 print resistor_noise_ratio

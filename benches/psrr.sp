@@ -9,13 +9,14 @@ CDVDD dvdd 0 1u
 RMETER atest 0 1G
 
 .include macro_idle.inc
+.include misabref_tac_reset.inc
 
 .control
-* Every operating point is a 200 us transient from zero at full supply, with no Newton, gmin or
+* Every operating point is a 100 us transient from zero at full supply, with no Newton, gmin or
 * source stepping first, because those settle the bandgap in no true state. Its steps are held
 * to 10 ns, because longer ones stop on a timestep error in Q1 at some corners. The printed
 * levels show the state reached.
-optran 0 0 0 10n 200u 0
+optran 0 0 0 10n 100u 0
 save v(vout) v(xdut.vbg) v(avdd)
 let vout_v = 0
 let vbg_v = 0
@@ -33,5 +34,10 @@ meas ac vbg_ripple_db find vbg_gain_db at=10k
 let psrr_10k_db = -vout_ripple_db
 let psrr_vbg_10k_db = -vbg_ripple_db
 print vout_v vbg_v psrr_10k_db psrr_vbg_10k_db
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curves.txt vout_gain_db vbg_gain_db
 .endc
 .end

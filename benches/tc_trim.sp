@@ -42,17 +42,19 @@ CTDO tdo 0 1p
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
 .control
-* Every point is a start-up transient from zero, and its level is the mean of the last 2 us.
-* A DC sweep would carry each point from the one before, but its first point needs ngspice's
-* transient operating point, which stops on a timestep error in Q1 in DC mode. Steps are held
-* to 20 ns, because at 100 ns one start-up in twelve stopped the same way while the extracted
-* buffer slews VOUT up.
+* The search runs in one transient: the start-up at the first trial code, then each further trial
+* code held for 25 us, which settles VOUT to about 10 uV at typical. Every temperature point is a
+* start-up transient from zero, and its level is the mean of the last 2 us. A DC sweep would carry
+* each point from the one before, but its first point needs ngspice's transient operating point,
+* which stops on a timestep error in Q1 in DC mode. Steps are held to 20 ns, because at 100 ns one
+* start-up in twelve stopped the same way while the extracted buffer slews VOUT up.
 save v(vout)
 let level = 0
 let drift = 0
 let codes = vector(32)
 let measured = vector(32)*0
-let code = 0
+* sar_code, because a control vector named code would meet the node code of the paused transient
+let sar_code = 0
 let trial = 0
 let bit = 16
 let trim_code = 0
@@ -62,28 +64,41 @@ let settle_drift_uv = 0
 let vout_min = 10
 let vout_max = 0
 let tc_ppm_per_c = 0
+let started = 0
+let t_mark = 50u
+let t_from = 0
 
 * trim at 27 C: steps 1 to 5 find by successive approximation the highest code with VOUT above
-* 1.200 V (VOUT falls as the code rises), steps 6 and 7 make sure that code and the next are
+* 1.200 V (VOUT falls as the code rises), steps 6 and 7 make sure that this code and the next are
 * measured, and the nearer of the two is kept
 option temp=27
 let step = 1
 while step <= 7
-  let trial = code + bit
+  let trial = sar_code + bit
   if step > 5
-    let trial = code + step - 6
+    let trial = sar_code + step - 6
   end
   if trial < 32
     if measured[trial] = 0
       alter VCODE dc=$&trial
-      tran 20n 60u 0 20n uic
-      meas tran level avg v(vout) from=58u to=60u
+      delete all
+      if started = 0
+        stop when time > $&t_mark
+        tran 20n 250u 0 20n uic
+        let started = 1
+      else
+        let t_mark = t_mark + 25u
+        stop when time > $&t_mark
+        resume
+      end
+      let t_from = t_mark - 2u
+      meas tran level avg v(vout) from=$&t_from to=$&t_mark
       let codes[trial] = level
       let measured[trial] = 1
     end
     if step <= 5
       if codes[trial] > 1.2
-        let code = trial
+        let sar_code = trial
       end
       let bit = bit/2
     end
@@ -96,6 +111,7 @@ while step <= 7
   end
   let step = step + 1
 end
+delete all
 
 * the chosen code from -40 to 125 C; the box includes the 27 C point
 alter VCODE dc=$&trim_code

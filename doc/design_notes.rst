@@ -83,10 +83,13 @@ Simulator practice
   which in 11 kK/W is 0.03 K, and the thermal node stalls the start-up runs near zero current.
 * Newton does not find the operating point of the whole bandgap from zero, and gmin and source
   stepping settle it in no true state. Every bench that needs an operating point (bg_loop,
-  buffer_loop, buffer_force, psrr, noise) takes it from a 200 us transient from zero at full
-  supply (``optran 0 0 0 10n 200u 0``), with the supplies fed through 10 Ohm into 1 uF so that
+  buffer_loop, buffer_force, psrr, noise) takes it from a 100 us transient from zero at full
+  supply (``optran 0 0 0 10n 100u 0``), with the supplies fed through 10 Ohm into 1 uF so that
   the circuit sees a 10 us ramp. ``reset`` drops the optran setting, so benches that reset
-  issue it again.
+  issue it again. The transient was 200 us long until the whole CI run had to fit in 30
+  minutes. At slow, buffer_force gives 75.9 degrees and a force level of 3.5 mV after 100 us,
+  against 76.0 degrees after 200 us, and psrr at fast gives 60.45 dB after either length
+  (signoff sim, and an experiment at 200 us on the same deck).
 * The optran steps are held to 10 ns. With 100 ns steps the transient stopped on a timestep
   error in Q1 at typical models, -40 C and 3.6 V with the extracted buffer, while 50 ns, 20 ns
   and a plain ``tran 100n 200u uic`` all passed. In ngspice's source (optran.c) the
@@ -95,9 +98,15 @@ Simulator practice
 * The first point of a DC sweep stops the same way in its transient operating point even with
   10 ns steps. cm_range, dc and tc_trim therefore use transients from zero (``uic``) with 20 ns
   steps: cm_range sweeps the window input as a 10 mV/us ramp, and tc_trim starts the macro
-  once for every trim step and temperature and takes the mean of the last 2 us. Its print of
-  the drift over the 10 us before shows how far each point has settled: below 10 uV at
-  typical and up to 136 uV at slow, where the -40 C point settles last (tc_trim, CI run).
+  once for every temperature and takes the mean of the last 2 us. Its print of the drift over
+  the 10 us before shows how far each point has settled: below 10 uV at typical and up to
+  144 uV at slow, where the -40 C point settles last (tc_trim, CI run).
+* tc_trim's trim search runs in one transient. It stops at 50 us (``stop when``), reads the
+  level, sets the next trial code with ``alter`` and resumes for 25 us. After a code step VOUT
+  settles to 10 uV in about 20 us at typical (experiment), and the search picks the same code
+  (15) and level (1.201025 V against 1.201023 V) as seven separate start-ups did (tc_trim,
+  typical, signoff sim). A control vector must not share its name with a node. In the paused
+  transient ``code`` took the node's vector, so the search's own code is ``sar_code``.
 * With 100 ns steps one start-up in twelve stopped on a timestep error named at Q1 while the
   extracted buffer slewed VOUT up (tc_trim, typical, -25 C), and so did one dc sample in
   thirty. Q1 sat at its normal level, and in experiments the run passed with 50 or 20 ns
@@ -109,6 +118,74 @@ Simulator practice
 * A result is the last point of a transient or an operating point whose printed level shows
   the right state. Every bench prints the levels that rows bg_level, loop_level, force_level,
   tc_level, trim_level, psrr_level, noise_level and mux_level judge.
+
+Test-access controller
+----------------------
+
+misabref_tac (logic/misabref_tac.sv) is checked by a self-checking Icarus testbench
+(logic/misabref_tac_tb.sv, ``make logic-bench``). The testbench drives eight copies of the
+register from one tester at 10 MHz, with TDI and TLD changed at the falling edge of TCK, and
+compares every output of every copy after every clock against a reference model of its own.
+That model keeps the bits shifted since the last reset and decodes the loaded frame by a table
+of whole bytes (A1 to A4 hex). The reset test presets the registers at random, with the key and
+a test mode among them, and holds RST_N low while DVDD ramps. With RST_N high, 4 of the 256
+register states set a select. The testbench was also run on hand-made variants of the RTL (key
+1011, LSB-first shift, load on TLD low, TDO from bit 6, synchronous reset, no reset of either
+register, the decode without its RST_N gate or without bit 3, a mode code moved, a shift
+during the load, the falling clock edge), and each variant failed it.
+
+The stock OpenROAD flow (logic/flow, ``make flow``) takes about 30 s on two cores. Its SDC gives
+TCK a 100 ns period, the tester's inputs 0 to 10 ns after the falling edge, the outputs 20 ns
+of setup before the next rising edge, and derates of 5 percent early and late on cells and
+nets. The flow script times the final database with one Liberty corner loaded in each session,
+on the flow's own extraction, and runs the router's rule check on it, fill included. These
+settings mattered:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORE_UTILIZATION
+     - 35
+     - At 40 percent the core is 52.9 um wide, too narrow for the stock grid's TopMetal2 straps
+       (PDN-0185). The die is 94 um square
+   * - CORNERS, HOLD_SLACK_MARGIN
+     - slow fast, 0.1 ns
+     - The flow repairs setup at the slow and hold at the fast library
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - Liberty's fanout limit of 8 binds the clock tree too
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, logic/flow/post_cts.tcl
+     - Timing repair runs after the SDC is read again with the built tree propagated
+   * - MAKE_TRACKS, FASTROUTE_TCL
+     - 0.48 by 0.42 um up to Metal5, adjustment 0.3
+     - The platform's tracks miss the cells' grid
+   * - FILL_CELLS
+     - fill_1 to fill_8
+     - No decap cells
+
+The worst setup path runs from RST_N through the decode's gate to a select output, and the worst
+hold path from one shift stage to the next.
+
+In the macro runs the controller is its RTL in ngspice's d_cosim with Icarus
+(benches/misabref_tac.inc). Receivers switch at about DVDD/2, and the register's outputs drive
+the mux through buffers typed out from the library's buf_2 on DVDD, so that a select line falls
+with DVDD as on silicon. slew, mux and cm_range load their frames through it. The frames come
+from tools/tac_frames.py (``make frames``), at 10 MHz with TDI set at the falling edge. kick and
+dc hold it in reset. ngspice can start Icarus only once in a process ("This VVP simulation has
+already run and can not be reused"), and in the next analysis the co-simulator has no ports,
+which signoff reports. The benches that run more than one analysis (tc_trim, startup, psrr,
+noise) therefore use benches/misabref_tac_reset.inc. That view is the same output buffers with
+their inputs at the reset level, which is what the RTL drives while RST_N is low. With the slew,
+mux and cm_range frames loaded through the RTL, the figures are those of the earlier benches
+with ideal select drivers: slew at slow, 14.19 V/us; force exit at typical, 8.2 us; and the
+window at typical, 141.6 mV (signoff sim). psrr at fast fell from 61.3 to 60.4 dB when the
+controller went into the macro, with its buffers on the selects in place of 1 kOhm to ground
+and 10 fF of wiring on each select (signoff sim). The operating point is the same to seven
+digits, and we did not trace the path.
 
 Corner crossings
 ----------------
@@ -196,6 +273,19 @@ run stopped.
 
 Design failures
 ---------------
+
+Reserved bit and reset in the controller's decode
+   The first run of the controller's testbench found two faults. With RST_N high, 8 of the 256
+   register states set a select, where the register table allows 4, because the decode ignored
+   bit 3 (A9 to AC hex selected a test mode too). A test mode now needs bit 3 at 0. With the
+   registers preset to the key and a test mode at time 0 and RST_N low from the start, the
+   select stayed high through the whole 20 us power-up. The asynchronous clear acts on an edge
+   of RST_N in simulation, and a RST_N held low from the start has none, which is also how the
+   d_cosim runs start. RST_N now gates the decode, so every select is low while RST_N is low,
+   whatever the registers hold. The testbench then printed ``failures = 0`` and
+   ``reset_unknown_outputs = 0`` after 221416 output comparisons, against 1857 and 10026 on the
+   RTL as first written. TDO still shows the preset register until the first TCK edge under
+   reset, because only the selects are gated.
 
 Cold transients at the slow corner
    At slow with the 1 ms ramp the first cut stopped near AVDD = 0.69 V ("timestep too small").

@@ -55,8 +55,10 @@ First review
      - serious
      - The whole frame with a 1010 key is stored. The mux enforces exclusivity in the AVDD
        domain, and its level shifters hold every test switch open while DVDD is absent.
-     - startup bench with DVDD first and the select lines floating. The controller's reset
-       case comes with the controller.
+     - Controller testbench (rows logic_bench and logic_reset): random register contents with
+       RST_N low while DVDD ramps, and 4 of 256 random states selecting with RST_N high. The
+       decode also needs bit 3 low and RST_N high. startup bench with DVDD first and the
+       tester pins open.
    * - DR-6
      - A 10 us output filter still drifts through the kick train at slow (0.45 of the start
        error), and a clean start would need 137 us.

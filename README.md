@@ -19,6 +19,8 @@ bg_startup --> vg --> bg_core -- vbg -- Rf/Cf -- vbgf --+
       bg_erramp -+ va,vb  +-- vptat, vbg -------> test_mux -- bufin --> ref_buffer (gain 1.154) --+-- VOUT
                                                    |   ^ ATEST                  fb ^              |
 SEL_VBG SEL_PTAT SEL_VOUT FORCE (DVDD) ------------+   +---------- vout <----------+--------------+
+      ^
+misabref_tac <-- TCK TDI TLD RST_N, --> TDO
 ```
 
 | Block | File | Function |
@@ -29,6 +31,7 @@ SEL_VBG SEL_PTAT SEL_VOUT FORCE (DVDD) ------------+   +---------- vout <-------
 | bg_trim | ip/bg_trim.spice | 5-bit rppd ladder with NMOS bypass switches; a high bit removes its segment, so VOUT falls as the code rises |
 | ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled cascoded flipped-voltage followers, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 1 pF and 1 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.45 pF; PMOS force pair on only in force mode |
 | test_mux | ip/test_mux.spice | DVDD-to-AVDD select shifters that hold every switch open without DVDD, fixed observe priority, break-before-make force path fed forward, T-switches; bufin holds on 8 pF while VBG is observed, behind a switch that opens in force mode |
+| misabref_tac | logic/misabref_tac.sv | Serial test-access controller on DVDD: an 8-bit shift register and a mode register whose select lines are decoded only behind the key 1010 and while RST_N is high |
 | misabref | ip/misabref.spice | Top level with estimated loads on the wiring between blocks |
 
 ## Pins
@@ -36,16 +39,28 @@ SEL_VBG SEL_PTAT SEL_VOUT FORCE (DVDD) ------------+   +---------- vout <-------
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply and ground |
-| DVDD | supply | 1.08 to 1.32 V | supply of the select inputs' level shifters |
+| DVDD | supply | 1.08 to 1.32 V | supply of the test-access controller and of the mux level shifters' inputs |
 | VOUT | output | 1.200 V | reference; 25 pF of decoupling is placed at the ADC |
 | ATEST | analog in/out | 0 to AVDD | observe or force pin; leave it behind a meter of 1 GOhm or more |
 | TRIM[4:0] | input | AVDD CMOS | static trim code from the chip's fuses. The bypass switches' sources sit near 0.7 V, so a DVDD-level high does not turn them on. A high bit removes a segment, so VOUT falls as the code rises |
-| SEL_VBG, SEL_PTAT, SEL_VOUT | input | DVDD CMOS | observe vbg, vptat or VOUT on ATEST, in that priority; all low in normal mode |
-| FORCE | input | DVDD CMOS | drive bufin from ATEST (0.8 to 1.6 V), over every observe select |
+| TCK, TDI, TLD | input | DVDD CMOS | serial clock (10 MHz at most), data and load strobe of the test-access register |
+| RST_N | input | DVDD CMOS | asynchronous reset to normal mode; hold it low while DVDD ramps |
+| TDO | output | DVDD CMOS | last bit of the shift register |
 
-The select and force inputs are ports of misabref until the serial test-access controller
-drives them inside the macro. Observe VBG also opens the path from the filter to the buffer,
-and bufin holds its level on 8 pF, so VOUT stays within 1 mV while the tester loads vbg.
+The tester shifts an 8-bit frame in on TDI at rising TCK, MSB first, and a rising TCK with TLD
+high copies it into the mode register. The select lines are decoded only while the register's
+key field reads 1010 and RST_N is high, so a register that wakes up at random stays in normal
+mode in 252 of 256 cases, and RST_N clears it.
+
+| Bits | Field | Values |
+|---|---|---|
+| 7:4 | key | 1010 |
+| 3 | range | reserved for the 2.048 V range, must be 0 |
+| 2:0 | mode | 0 normal, 1 observe VBG, 2 observe PTAT, 3 observe VOUT, 4 force bufin from ATEST, 5 to 7 normal |
+
+Observe modes connect vbg, vptat or VOUT to ATEST, and force mode drives bufin from ATEST (0.8 to
+1.6 V). Observe VBG also opens the path from the filter to the buffer, and bufin holds its level
+on 8 pF, so VOUT stays within 1 mV while the tester loads vbg.
 
 ## Layout
 

@@ -46,6 +46,12 @@ layout:
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/ref_buffer.gds doc/ref_buffer_layout.png
 
+# datasheet tables and plots from the runs in build/signoff (signoff run first), committed
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py
+	$(PYTHON) doc/plots.py
+
 # one-off temperature sweep of the core topology (DR-1), typical models
 core-sweep:
 	tools/kit_run.sh build/core_sweep benches/core_sweep.sp tt typ 27 3.3 1.2

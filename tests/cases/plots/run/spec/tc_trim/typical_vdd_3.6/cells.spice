@@ -1,0 +1,7 @@
+* The cells of bench tc_trim
+* ref_buffer, extracted by Magic
+.subckt ref_buffer a b
+.ends
+* bg_core
+.subckt bg_core a b
+.ends

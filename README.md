@@ -126,14 +126,23 @@ makes LVS fail, as they must (CI run).
 ## Use
 
 `make` runs the kick bench on the whole macro at the typical corner and prints its figures.
-`make test` runs the pytest cases, draws the layout and runs `signoff run` on every
-configuration in signoff/. .ci/run installs what the tests need, prints signoff/pending and
-calls `make test`. `make crossings` runs the block benches at the corner crossings outside
-signoff (about an hour), and `make core-sweep` repeats the core's temperature sweep of the
-design notes.
+`make test` runs the pytest cases, draws the layout, compiles the controller for ngspice and
+runs `signoff run` on every configuration in signoff/. .ci/run installs what the tests need,
+prints signoff/pending and calls `make test`. Other targets:
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice,
-KLayout's Python module and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is
+| Target | What it does |
+|---|---|
+| `make logic-bench` | the controller's self-checking Icarus testbench and reset test |
+| `make flow` | the controller through the stock OpenROAD flow in build/flow, with its routing and slack figures |
+| `make frames` | regenerates the tester frames (benches/*_frames.inc) from tools/tac_frames.py |
+| `make datasheet` | regenerates the datasheet's tables and plots from build/signoff |
+| `make crossings` | the block benches at the corner crossings outside signoff (about an hour) |
+| `make core-sweep` | the core's temperature sweep of the design notes |
+
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice
+(with its Icarus co-simulation library), Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD-flow-scripts under FLOW_HOME, KLayout's Python module, the IHP SG13G2 kit under
+PDK_ROOT, and Python with numpy, scipy, matplotlib and pytest. Only a run whose last line is
 `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures, and every one of them
 is listed in signoff/pending with its reason.
 

@@ -119,6 +119,227 @@ Simulator practice
   the right state. Every bench prints the levels that rows bg_level, loop_level, force_level,
   tc_level, trim_level, psrr_level, noise_level and mux_level judge.
 
+Python model
+------------
+
+The model in model/ predicts the reference error after DAC kicks, the output noise and the
+INL that code-dependent reference droop gives a 10-bit SAR. It takes its parameters from block
+runs at the corner it runs at, and it is held against one transistor kick run of the whole
+macro. The command bench ``python3 -m model.bench`` (bench ``model`` in signoff/misabref.toml)
+writes and runs every deck itself and prints both sides. Rows model_settling and model_inl
+read its figures, at the typical corner only. A dry run of ``signoff run`` with the bench alone
+showed that signoff calls it at typical and at no other corner.
+
+Equations
+~~~~~~~~~
+
+Charge sharing
+   A discharged DAC capacitor joining the reference net moves the net to
+   (Cnet V) / (Cnet + Cdac), so it drops by Q / (Cnet + Cdac) with Q = Cdac V. Cnet is the
+   25 pF decoupling plus the macro's 80 fF wire load. A 2 pF kick at 1.195 V drops the net by
+   88.4 mV.
+
+Buffer
+   ref_buffer is a transconductor into the net. Its output current is gm s(u) - v / Rout,
+   where v is the net's deviation from its settled level and u is the input error delayed by
+   one pole, the loop's second pole. s is the current of the DC sweep against input error,
+   with the output conductance's share taken out and scaled to a slope of one at the
+   balance. For small errors the buffer is therefore exactly the two-pole loop of the AC run
+   (gm = 2 pi GBW Cload, Rout = A0 / gm). For large errors the current follows the class-AB
+   sweep, and beyond the sweep's ends (+137 uA and -72 uA at +-173 mV) it stays at their
+   values, which is the slew limit. The kicks never reach those ends (77 mV of input error at
+   most).
+
+Divider
+   The input error is minus the tap's deviation. The tap follows the output at the divider's
+   fast ratio, and the rest of its DC ratio through the divider's time constant, because
+   XCUP and XCLO do not match the resistor ratio exactly. This doublet leaves the slow
+   positive tail that the transistors show after each kick.
+
+Noise
+   The buffer's own output density and its gain from input to VOUT come from one .noise run
+   of ref_buffer alone. The core's density at bufin comes from a .noise run of the core,
+   amplifier, start-up, trim and mux. VOUT sees the RSS of the buffer's density and the core's
+   density times that gain, integrated from 10 Hz to 1 MHz. The figure is an estimate from
+   .noise, like the noise row.
+
+SAR
+   The SAR has a binary 2 pF DAC of 1024 units (a dummy unit included), bottom-plate
+   sampling and an ideal comparator. At 1 MS/s it acquires for 200 ns and then has ten
+   80 ns bit cycles. Each cycle connects the trial code's plates to the net and grounds the
+   others. The level the net jumps to follows from the charge kept on the net, on the plates
+   that stay on it and on the plates that join it, and afterwards the DAC loads the net with
+   Con (1 - D), because the top plate follows D times the net (D is the trial code's share).
+   The comparator decides at the end of the cycle against the net's level at that instant.
+   A slow ramp is 16 inputs in each LSB, each converted four times in a row so that every
+   conversion starts from the state that conversions of nearly the same input leave (1, 2,
+   4 and 8 repeats gave the same INL in a check at 4 inputs a code). DNL and INL come from
+   the code density with an end-point fit.
+
+Parameters
+~~~~~~~~~~
+
+Every block run uses the bench's ngspice header and netlist from signoff, so ref_buffer is its
+extracted layout and the other blocks are schematics. Around the blocks the bench uses ideal
+sources: AVDD, a 4 uA PTAT current into ibias and the buffer input at 1.2 V times 26/30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - Class-AB transfer (current against inp - tap)
+     - DC sweep of ref_buffer alone, output held by a source from 1.0 to 1.4 V, fb on out
+   * - DC gain, GBW, second pole, phase margin
+     - AC run of ref_buffer alone into 27 pF, loop gain by a Tian probe between out and fb as
+       in benches/buffer_loop.sp; the two-pole gain is fitted to loop / beta at the loop's
+       crossover
+   * - Divider doublet (fast ratio, time constant)
+     - The same AC run, tap over fb, fitted with one pole and one zero from a thousandth of the
+       crossover up to it
+   * - Cdec, Cload, Cdac, wire load
+     - AC current of lone cap_cmim and cparasitic devices of the benches' sizes in the DC run
+   * - Settled level of the net
+     - Output of the AC run's operating point
+   * - Buffer and core noise densities
+     - The two .noise runs above; the core's operating point is a 60 us transient from zero
+       and its bufin level is printed and checked
+
+The buffer's own output capacitance is part of gm in the AC fit and is left out of Cnet, so
+the loop's time constant Cnet / (gm beta) is the one the AC run shows.
+
+Figures
+~~~~~~~
+
+Model bench at typical (``signoff sim signoff/misabref.toml model --corner typical
+--samples 0``), extracted ref_buffer, schematic netlists of the other blocks. The run took
+72 s of wall time, most of it in the kick run, which runs beside the block runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+   * - Droop at the kick (mV)
+     - -88.35 (charge sharing)
+     - -81.90 (lowest level in the first 20 ns)
+   * - Settling to 1 mV, slowest of ten kicks (ns)
+     - 185.6
+     - 195.6
+   * - settle_error_pct
+     - 5.1
+     -
+   * - Error at t + 500 ns, worst of ten (mV)
+     - +0.157
+     - +0.317
+   * - Error at t + 950 ns after the tenth kick (mV)
+     - +0.040
+     - +0.177
+   * - Output noise, 10 Hz to 1 MHz (uVrms)
+     - 178.8 (buffer 45.1, core 173.0)
+     -
+   * - INL of a slow ramp (LSB)
+     - 3.375
+     -
+
+The block runs gave A0 = 48.3 dB, GBW = 2.57 MHz into 27 pF, a second pole at 7.48 MHz, a
+phase margin of 74.4 degrees, a divider fast ratio of 0.974 with a time constant of 346 ns,
+and a sweep slope of 462 uS at the balance. The SAR model's worst reference errors at the
+decisions are -7.6, -9.8, -6.3, -3.5 and -2.0 mV for bits 9 to 5 and fall below 1.1 mV from
+bit 4 on. The INL row is a stretch row and misses: with 80 ns bit cycles the net is still
+several mV low when the first bits are decided, and 1.17 mV on the net is one LSB at full
+scale.
+
+No static droop
+~~~~~~~~~~~~~~~
+
+The transistor kick train ends each period settled (+0.18 mV at t + 950 ns after the tenth kick),
+although the buffer's open-loop gain is only 48 dB. A static reading of that gain puts the
+average kick current (2.2 uA) through the closed loop's output resistance and predicts 6 mV
+of droop. The model carries the transistors' behaviour: it ends the tenth period at +0.04 mV,
+while its mean error over the train is -5.7 mV. The kick charge is returned during the
+recovery, while the error is large, and not through a standing error. The same dynamic model
+with a linear transfer of the sweep's slope also ends settled (+0.045 mV) but settles in
+206.7 ns instead of 185.6 ns, so the class-AB shape of the sweep is worth 11 % of the settling
+time (model, parameters of the run above). tests/test_model_kick.py holds the model to this
+case with the run's figures typed in.
+
+DC sweep against the transistor kick
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output cascode gates follow x and da through Cbat, so a DC sweep, whose cascode gates sit
+at vcp and vcn, could understate the transient current. In the kick run vcp0 moved -66 mV
+while x moved -72 mV (20 ns after the kick), and XMPO kept 1.26 V across it, against 1.18 V in
+the DC sweep at the same current. Both leave it well in saturation, so the fixed gates of the
+sweep do not limit the current at the 29 uA that a kick needs. Fed the transistors' own input
+error through the second pole, the model's current matched the kick's within 8 % from 60 ns
+on. At the peak (30 to 40 ns) the transistors delivered 28.6 uA against 23.6 uA, because the
+diode node x speeds up as its current rises while the model keeps the small-signal second
+pole. This comparison was made on the bench's own decks run directly in ngspice (extracted
+ref_buffer), with the current taken as C dv/dt of the net and the DAC.
+
+What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* The cascode gates' memory. The charge that R_large passes during a kick shifts vcp0 and vcn0
+  by about 2.5 mV for a microsecond, and by 4.6 to 6.4 mV after ten kicks. At t + 300 ns the
+  transistors' +0.37 mV splits into 0.21 mV between VOUT and the tap over its DC ratio (the
+  doublet, which the model has) and 0.16 mV of the tap itself above bufin, which we put down
+  to this memory. It is most of the difference at t + 500 ns and t + 950 ns.
+* The connecting switch's channel charge. About 0.2 pC returns to the net as XMCONN turns on,
+  so the transistors' droop is 81.9 mV instead of 88.4 mV.
+* The DAC switch opening at t + 600 ns (-2.1 mV at t + 650 ns). Settling is measured up to
+  t + 590 ns, before the switch opens, on both sides.
+* The drift of bufin over the train (+0.04 mV after ten kicks).
+* The noise of the core's bias current into ref_buffer. For comparison, a .noise run of the
+  whole macro on the same netlists (ngspice run directly on a copy of the noise bench's
+  circuit, extracted ref_buffer) gave 175.0 uVrms against the model's 178.8.
+
+Failures met
+~~~~~~~~~~~~
+
+$ROOT in the controller's include
+   The kick deck includes benches/misabref_tac.inc, whose d_cosim model names
+   ``$ROOT/build/logic/misabref_tac.vvp``. ngspice reads that string literally and folds its
+   case, and the run printed "Unable to open input file". The bench now copies the file that
+   $ROOT names into its run folder under a lower-case name, and refers to it there.
+
+Relative include in the copied file
+   The first copy of misabref_tac.inc kept ``.include tac_buffer.inc``, which ngspice then
+   looked for in the run folder ("Could not find include file"). Relative includes are made
+   absolute in the copy.
+
+Noise run without an AC source
+   The first core noise deck had no AC value on AVDD. ngspice printed "ac input not found" and
+   "no such vector" and still exited with 0. The bench now fails on such lines of the log, and
+   tests/test_model_bench.py holds it to that with logs that carry a printed level beside the
+   failure.
+
+Model integration diverging
+   The first tests used a second pole at 1 GHz, and the 1 ns Runge-Kutta step diverged. The
+   step is now at most half the second pole's time constant, and a diverged state is an error.
+
+Model without the divider doublet
+   The first model had the divider flat at its DC ratio. It settled in 189.0 ns against the
+   transistors' 195.6 ns, but its error at t + 500 ns was 0.001 mV where the transistors showed
+   0.21 to 0.32 mV. With the doublet from the AC run it settles in 185.6 ns and shows +0.15 mV.
+
+Planted fault
+~~~~~~~~~~~~~
+
+The fault bias_mirror_length_typo (tests/faults/bias_mirror_length_typo.patch) types bg_core's
+mirror unit for ref_buffer's bias with l=2u, the length of its cascode, instead of 8u. ib_buf
+then carries 17.3 uA instead of 4.1 uA (experiment: the core noise deck's operating point
+with a sense source in ib_buf).
+The block runs feed ref_buffer an ideal 4 uA and cannot see it, and the transistor kick can.
+On a patched copy (``signoff sim`` there, model bench, typical) the transistors settle in
+120.9 ns against the model's 185.6 ns, and settle_error_pct is 53.5, so model_settling fails.
+
+Two slips were tried first on the kick deck alone. Half the width (w=2u, 2 uA) left the
+transistors 5.6 mV off at t + 590 ns, so there was no settling time and the bench exited with
+an error, which is no catch. w=3u gave 247.8 ns, 25 % from the model, too close to the limit.
+
 Test-access controller
 ----------------------
 

@@ -1,0 +1,1 @@
+"""Behavioural model of the misabref reference: kick recovery, noise and SAR INL."""

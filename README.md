@@ -153,9 +153,14 @@ signoff/pending lists every open row with its best figure, and each part not bui
 * The normal-mode input window misses its own 100 mV margin at two block crossings outside
   signoff (78 mV at ss MOS with bcs passives, 84 mV at ss, 125 C and 3.0 V).
 * buffer_gain (75 dB) is a stretch row; the buffer's open-loop gain is 48 to 49 dB.
-* Not built yet: the Python model, the serial test-access controller with its bench, flow and
-  co-simulation, the datasheet and production test procedure, the planted model and logic
-  faults, and the 2.048 V range.
+* model_inl (0.25 LSB) is a stretch row. The model predicts 3.4 LSB for a SAR whose first bit
+  decisions come 80 ns apart, because the reference is still several mV low when the first
+  bits are decided.
+* Benches that run more than one analysis in one deck (tc_trim, startup, psrr, noise) hold the
+  controller in its reset view, because ngspice starts Icarus only once in a process. slew,
+  mux and cm_range load their frames through the controller's RTL, and kick and dc hold that
+  RTL in reset.
+* Not built yet: the 2.048 V range.
 
 doc/design_review.rst holds the review's findings and doc/design_notes.rst the design choices
 and every failure met so far, with its cause and fix.

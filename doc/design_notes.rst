@@ -495,6 +495,17 @@ run stopped.
 Design failures
 ---------------
 
+Controller never cleared in the co-simulation
+   The first whole run with the controller in the macro failed mux_observe_recovery at slow
+   (105 us, signoff run). VOUT was 0.24 V instead of 1.200 V when observe VBG was entered at
+   60 us, and bufin then held that level until normal mode returned. Icarus clears the flops
+   on a falling edge of RST_N, and the benches hold RST_N low from time zero, so the register
+   stayed unknown through the reset. Once RST_N rose at 17 us the selects were unknown, and the
+   co-simulation drove them at half of DVDD into the level shifters. The controller's view now
+   holds the register's RST_N high for the first nanosecond, while DVDD is still zero, so the
+   RTL sees the falling edge that silicon does not need. mux at slow then gave 0 us and 10.9 us
+   (signoff sim). Typical had passed before the fix, with the same unknown selects.
+
 Reserved bit and reset in the controller's decode
    The first run of the controller's testbench found two faults. With RST_N high, 8 of the 256
    register states set a select, where the register table allows 4, because the decode ignored

@@ -403,10 +403,15 @@ noise) therefore use benches/misabref_tac_reset.inc. That view is the same outpu
 their inputs at the reset level, which is what the RTL drives while RST_N is low. With the slew,
 mux and cm_range frames loaded through the RTL, the figures are those of the earlier benches
 with ideal select drivers: slew at slow, 14.19 V/us; force exit at typical, 8.2 us; and the
-window at typical, 141.6 mV (signoff sim). psrr at fast fell from 61.3 to 60.4 dB when the
-controller went into the macro, with its buffers on the selects in place of 1 kOhm to ground
-and 10 fF of wiring on each select (signoff sim). The operating point is the same to seven
-digits, and we did not trace the path.
+window at typical, 141.6 mV (signoff sim). The supply rejection moved when the controller went
+into the macro: at slow from 84.8 to 71.2 dB, and at fast from 61.3 to 60.4 dB (psrr, signoff
+run). With the buffers' outputs replaced by 1 kOhm to ground and the wiring kept, the slow run
+gives 84.8 dB again, and a 200 us transient operating point gives 71.2 dB as the 100 us one
+does (experiments on the slow deck). So the path runs through the select lines, which the
+library buffer holds low through more resistance than 1 kOhm, and AVDD reaches them through
+the level shifters. At slow the core's rejection at 10 kHz falls from 66.0 to 62.9 dB, and the
+partial cancellation between the core and the buffer that gave 84.8 dB at VOUT is lost. The
+row's limit is 45 dB.
 
 Corner crossings
 ----------------

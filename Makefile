@@ -16,11 +16,15 @@ netlists:
 pytest:
 	$(PYTHON) -m pytest -q
 
+# The configurations run side by side, so that the drawn buffer's runs use the cores that the
+# macro's fault runs leave idle. Each log is printed once both have ended.
 signoff: layout logic
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log; \
-	  test $${PIPESTATUS[0]} -eq 0 || status=1; \
-	done; exit $$status
+	@pids=(); for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: pytest signoff
 

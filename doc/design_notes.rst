@@ -292,9 +292,10 @@ What the model leaves out
 * The DAC switch opening at t + 600 ns (-2.1 mV at t + 650 ns). Settling is measured up to
   t + 590 ns, before the switch opens, on both sides.
 * The drift of bufin over the train (+0.04 mV after ten kicks).
-* The noise of the core's bias current into ref_buffer. For comparison, a .noise run of the
-  whole macro on the same netlists (ngspice run directly on a copy of the noise bench's
-  circuit, extracted ref_buffer) gave 175.0 uVrms against the model's 178.8.
+* The noise of the core's bias current into ref_buffer. The noise bench gives 204.3 uVrms for
+  the whole macro (signoff run), against the model's 178.8. An experiment with ngspice run
+  directly on a copy of the noise bench's circuit (extracted ref_buffer) gave 175.0 uVrms. We
+  did not trace why that copy reads lower than the bench.
 
 Failures met
 ~~~~~~~~~~~~

@@ -29,11 +29,11 @@ VPROBE vg vga DC 0 AC 0
 IPROBE 0 vga DC 0 AC 0
 
 .control
-* Every operating point is a 60 us transient from zero at full supply, with no Newton, gmin or
+* Every operating point is a 100 us transient from zero at full supply, with no Newton, gmin or
 * source stepping first, because those settle the bandgap in no true state. Its steps are held
 * to 10 ns, because longer ones stop on a timestep error in Q1 at some corners. The printed
 * levels show the state reached.
-optran 0 0 0 10n 60u 0
+optran 0 0 0 10n 100u 0
 save vga vg vbg vprobe#branch
 let pm_deg = 0
 let crossover_khz = 0

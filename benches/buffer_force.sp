@@ -61,12 +61,12 @@ let vx = 0
 let vy = 0
 
 * loop gain into 25 pF with the tester forcing ATEST at each end and the middle of the range
-* Each operating point is a 60 us transient from zero, with no Newton, gmin or source stepping
+* Each operating point is a 100 us transient from zero, with no Newton, gmin or source stepping
 * first, in steps of 10 ns at most, because longer ones stop on a timestep error in Q1.
 foreach vtest 0.8 1.2 1.6
   alterparam vtest=$vtest
   reset
-  optran 0 0 0 10n 60u 0
+  optran 0 0 0 10n 100u 0
   op
   * VOUT against the divider's gain times ATEST, so that a force pair left off fails
   let vout_error_mv = 1000*abs(v(out) - v(out)/v(xbuf.tap)*$vtest)

@@ -67,9 +67,9 @@ let vy = 0
 foreach cw 129.1u 134.2u
   alterparam cw=$cw
   reset
-  * Every operating point is a 60 us transient from zero at full supply, re-issued because reset
+  * Every operating point is a 100 us transient from zero at full supply, re-issued because reset
   * drops it. Steps of 10 ns at most, because longer ones stop on a timestep error in Q1.
-  optran 0 0 0 10n 60u 0
+  optran 0 0 0 10n 100u 0
   op
   let vout_v = v(out)
   print vout_v

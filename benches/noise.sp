@@ -18,11 +18,11 @@ IRHIGH 0 rhigh_node DC 1u AC 1
 XRHIGH rhigh_node 0 0 rhigh w=1u l=20u
 
 .control
-* Every operating point is a 60 us transient from zero at full supply, with no Newton, gmin or
+* Every operating point is a 100 us transient from zero at full supply, with no Newton, gmin or
 * source stepping first, because those settle the bandgap in no true state. Its steps are held
 * to 10 ns, because longer ones stop on a timestep error in Q1 at some corners. The printed
 * levels show the state reached.
-optran 0 0 0 10n 60u 0
+optran 0 0 0 10n 100u 0
 
 * results live in the const plot, so create them before the first analysis
 let vout_v = 0

@@ -86,10 +86,14 @@ Simulator practice
   buffer_loop, buffer_force, psrr, noise) takes it from a 100 us transient from zero at full
   supply (``optran 0 0 0 10n 100u 0``), with the supplies fed through 10 Ohm into 1 uF so that
   the circuit sees a 10 us ramp. ``reset`` drops the optran setting, so benches that reset
-  issue it again. The transient was 200 us long until the whole CI run had to fit in 30
-  minutes. At slow, buffer_force gives 75.9 degrees and a force level of 3.5 mV after 100 us,
-  against 76.0 degrees after 200 us, and psrr at fast gives 60.45 dB after either length
-  (signoff sim, and an experiment at 200 us on the same deck).
+  issue it again. Note that ngspice repeats the transient before every analysis (op, each
+  ac and each noise run), so buffer_force runs it nine times and buffer_loop six. The
+  transient was 200 us long until the whole CI run had to fit in 30 minutes. At slow,
+  buffer_force gives 75.9 degrees and a force level of 3.5 mV after 100 us, against 76.0
+  degrees after 200 us, and psrr at fast gives 60.45 dB after either length (signoff sim,
+  and an experiment at 200 us on the same deck). 60 us was tried as well and is not kept.
+  The force level at slow rose to 8.0 mV, the levels of buffer_loop moved by up to 38 uV and
+  bg_loop_pm at typical by 0.08 degrees (signoff run), so the end state was not settled.
 * The optran steps are held to 10 ns. With 100 ns steps the transient stopped on a timestep
   error in Q1 at typical models, -40 C and 3.6 V with the extracted buffer, while 50 ns, 20 ns
   and a plain ``tran 100n 200u uic`` all passed. In ngspice's source (optran.c) the

@@ -81,9 +81,10 @@ the top level is drawn.
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/misabref.toml` on the committed
-netlists. Every block is simulated from its schematic netlist in ip/ except ref_buffer, which is
-simulated from its extracted layout. Slow is ss with wcs passives at -40 C and 3.0 V, fast is
+The figures below come from a run of `make test` (`signoff run` on both configurations) on the
+committed netlists, the same as CI runs. Every block is simulated from its schematic netlist in
+ip/ except ref_buffer, which is simulated from its extracted layout, and the controller is its
+RTL in Icarus or its reset view (see Open items). Slow is ss with wcs passives at -40 C and 3.0 V, fast is
 ff with bcs passives at 125 C and 3.6 V. Rows marked "own" are the project's rows from the
 design review.
 
@@ -93,35 +94,53 @@ design review.
 | vout_typical, vout_corners (V) | 1.188 to 1.212 at typical, 1.164 to 1.236 | 1.1968 | 1.2002 | 1.1896 | kick |
 | supply_current (uA, typical only) | 80 max | 66.9 | 48.3 | 96.8 | kick |
 | kick_drift (mV over 9.5 us before the kicks, own) | 0.1 max | 0.000 | 0.013 | 0.003 | kick |
-| slew_rate (V/us, 10 to 90 percent, slow only) | 10 min | | 14.1 | | slew |
+| slew_rate (V/us, 10 to 90 percent, slow only) | 10 min | | 14.2 | | slew |
 | buffer_pm (deg, 25 and 27 pF) | 60 min | 73.4 | 75.3 | 70.0 | buffer_loop |
-| buffer_pm_force (deg, inputs 0.8, 1.2, 1.6 V, own) | 60 min | 75.0 | 76.0 | 71.6 | buffer_force |
+| buffer_pm_force (deg, inputs 0.8, 1.2, 1.6 V, own) | 60 min | 75.0 | 75.9 | 72.2 | buffer_force |
 | buffer_gain (dB, stretch) | 75 min | 48.5 | 48.1 | 48.6 | buffer_loop |
 | bg_loop_pm (deg) | 45 min | 67.1 | 73.9 | 62.0 | bg_loop |
 | startup (us, 10 us ramp) | 200 max | 21.2 | 28.9 | 14.9 | startup |
 | startup_slow_ramp (us, 1 ms ramp) | 1200 max | 538 | 664 | 504 | startup |
 | startup_vout (V, both ramps and supply orders, own) | 1.164 to 1.236 | 1.1968 | 1.2002 | 1.1896 | startup |
 | tc (ppm/C after trim, worst of 3.0, 3.3, 3.6 V) | 60 max | 14.1 | 10.9 | 13.1 | tc_trim |
-| psrr (dB at 10 kHz) | 45 min | 79.4 | 84.8 | 61.3 | psrr |
+| psrr (dB at 10 kHz) | 45 min | 79.4 | 71.2 | 60.4 | psrr |
 | noise (uVrms, 10 Hz to 1 MHz, typical only) | 300 max | 204 | | | noise |
 | buffer_window (mV from V0, own) | 100 min | 141.6 | 114.9 | 149.9 | cm_range |
 | force_tracking (mV, own) | 10 max | 5.0 | 4.9 | 7.8 | cm_range |
 | mux_observe_recovery (us, own) | 100 max | 0 | 0 | 0 | mux |
-| mux_force_exit (us, own) | 100 max | 8.2 | 10.8 | 6.0 | mux |
+| mux_force_exit (us, own) | 100 max | 8.2 | 10.9 | 6.0 | mux |
 
 The mismatch rows use 30 samples with fixed seeds at the typical corner, judged at mean plus
 and minus three sigma.
 
 | Row | Limit | Mean | Sigma | Mean +- 3 sigma | Bench |
 |---|---|---|---|---|---|
-| tc_mismatch (ppm/C) | 60 max | 18.7 | 9.65 | 47.7 | tc_trim |
+| tc_mismatch (ppm/C) | 60 max | 18.7 | 9.65 | 47.6 | tc_trim |
 | vout_untrimmed (V, code 16) | 1.152 to 1.248 | 1.191 | 0.0121 | 1.155 to 1.227 | dc |
 
 The drawn buffer has its own configuration, signoff/ref_buffer.toml. Its DRC and LVS are clean,
 and the extracted netlist gives buffer_pm_drawn of 73.4, 75.2 and 70.0 degrees at typical, slow
-and fast (buffer_loop). The planted circuit fault (a Miller capacitor typed ten times too
-small) makes bg_loop_pm fail, and the planted layout fault (the input array one unit short)
-makes LVS fail, as they must (CI run).
+and fast (buffer_loop).
+
+The model runs at typical on parameters from its own block runs, and the controller's rows have
+no analog corner.
+
+| Row | Limit | Figure | Source | Bench |
+|---|---|---|---|---|
+| model_settling (%, settling to 1 mV, model against transistors) | 20 max | 5.1 (model 185.6 ns, transistors 195.6 ns) | model; schematic with ref_buffer extracted | model |
+| model_inl (LSB, stretch) | 0.25 max | 3.375 | model | model |
+| logic_bench (failed checks) | 0 max | 0 | RTL in Icarus | logic |
+| logic_reset (unknown outputs after reset) | 0 max | 0 | RTL in Icarus | logic |
+| flow_routing (violations after detailed routing) | 0 max | 0 | routed layout | flow |
+| flow_setup (ns, slow library, 5 percent derate) | 0 min | 18.83 | routed layout | flow |
+| flow_hold (ns, fast library, 5 percent derate) | 0 min | 0.134 | routed layout | flow |
+
+Four planted faults are caught, as they must be. A Miller capacitor typed ten times too small
+makes bg_loop_pm fail. bg_core's bias mirror for the buffer typed with the length of its
+cascode makes model_settling fail (53.5 percent), because the model's block runs feed the
+buffer its nominal bias. A shift register that takes frames LSB first makes logic_bench fail,
+and the input array one unit short makes ref_buffer's LVS fail. The datasheet
+(doc/datasheet.rst) gives every row with its run, and the production test procedure.
 
 ## Use
 

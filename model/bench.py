@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TOLERANCE = 1e-3            # settling band, V
 WINDOW = 590e-9             # the DAC opens at t + 600 ns
 KICK_START = 70e-6
-KICKS = 10
+KICKS = 10                  # pulses of benches/kick_train.inc
 TARGET = 1.2                # buffer input is TARGET times the divider ratio 26/30
 DIVIDER = 26 / 30
 
@@ -192,29 +192,7 @@ KICK_DECK = """model kick: whole macro from an AVDD ramp, then ten 2 pF DAC kick
 .csparam tkick={{tkick}}
 .csparam tstop={{tkick+{kicks}u}}
 
-* supplies, DVDD after AVDD
-VAVDD avdd_src 0 PWL(0 0 {{ramp}} {{vdd}})
-RAVDD avdd_src avdd 1
-VDVDD dvdd_src 0 PWL(0 0 {{ramp}} 0 {{ramp+5u}} {{dvdd}})
-RDVDD dvdd_src dvdd 1
-
-RMETER atest 0 1G
-
-* DAC: 2 pF connected at t, opened at t + 600 ns, discharged until t + 950 ns
-XCDAC dac 0 cap_cmim w={dac} l={dac}
-XMCONN vout conn dac 0 sg13_hv_nmos w=40u l=0.45u ng=4
-XMDIS dac dis 0 0 sg13_hv_nmos w=10u l=0.45u ng=2
-
-* switch drivers on their own supply
-VDRV vdrv 0 PWL(0 0 {{ramp}} {{vdd}})
-VCONN conn_in 0 PULSE({{vdd}} 0 {{tkick}} 2n 2n 600n 1u {kicks})
-RCONN conn_in conn_gate 50
-XPC conn conn_gate vdrv vdrv sg13_hv_pmos w=8u l=0.4u
-XNC conn conn_gate 0 0 sg13_hv_nmos w=4u l=0.45u
-VDIS dis_in 0 PULSE({{vdd}} 0 {{tkick+610n}} 2n 2n 335n 1u {kicks})
-RDIS dis_in dis_gate 50
-XPD dis dis_gate vdrv vdrv sg13_hv_pmos w=4u l=0.4u
-XND dis dis_gate 0 0 sg13_hv_nmos w=2u l=0.45u
+.include {root}/benches/kick_train.inc
 
 .control
 set num_threads=1

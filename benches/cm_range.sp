@@ -34,8 +34,8 @@ XWDEC window_out 0 cap_cmim w=129.1u l=129.1u
 
 * force mode through the macro after the window sweeps, ATEST from the tester through 1 kOhm.
 * ATEST stays at 0 V until then, because a driven ATEST back-powers AVDD through the mux's PMOS
-* junctions during the start-up. ATEST is preset near bufin, a frame loads force mode at 345 us, ATEST goes to 0.8 V and
-* then ramps to 1.6 V at 4 mV/us, slow against the loop.
+* junctions during the start-up. ATEST is preset near bufin, a frame loads force mode at
+* 345 us, ATEST goes to 0.8 V and then ramps to 1.6 V at 4 mV/us, slow against the loop.
 VRST rst_src 0 PWL(0 0 20u 0 20.003u {dvdd})
 RRST rst_src rst_n 1k
 .include cm_range_frames.inc

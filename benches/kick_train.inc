@@ -1,4 +1,4 @@
-* kick train around misabref: supplies, tester meter and the 2 pF DAC at 1 MHz; the deck sets ramp and tkick
+* kick train around misabref: supplies, meter and the 2 pF DAC at 1 MHz (the deck sets ramp, tkick)
 * supplies, DVDD after AVDD
 VAVDD avdd_src 0 PWL(0 0 {ramp} {vdd})
 RAVDD avdd_src avdd 1

@@ -116,7 +116,9 @@ Simulator practice
   thirty. Q1 sat at its normal level, and in experiments the run passed with 50 or 20 ns
   steps, with gmin at 1e-15, or with the extraction's capacitors removed. The error comes from
   the step control around that fast edge, not from Q1, so the start-up transients hold their
-  steps to 20 ns.
+  steps to 20 ns. To shorten CI, tc_trim was run once with 50 ns steps. Slow gave the same
+  figures (10.888 ppm/C), but 2 of the 30 typical samples stopped on a timestep error in Q1 at
+  2.4 us, early in the AVDD ramp (tc_trim, typical, signoff sim). The bench keeps 20 ns.
 * signoff voids a ``.dc temp`` sweep at slow and fast, because ngspice logs it once at the
   nominal temperature. tc_trim sets ``option temp`` before each transient instead.
 * A result is the last point of a transient or an operating point whose printed level shows

@@ -50,6 +50,34 @@ XCDEC out 0 cap_cmim w={cw} l={cw}
 VPROBE fb out DC 0 AC 0
 IPROBE 0 out DC 0 AC 0
 
+* Saturation probes: a kit device of each input-stage size, held at the terminal voltages of its
+* counterpart in the buffer. The model then gives that bias's VDSAT by a name of our own, which an
+* extracted buffer, whose instances are renumbered, cannot give.
+EDA pda 0 xbuf.da 0 1
+EDB pdb 0 xbuf.db 0 1
+ESA psa 0 xbuf.sa 0 1
+ESB psb 0 xbuf.sb 0 1
+EC3A pc3a 0 xbuf.c3a 0 1
+EC3B pc3b 0 xbuf.c3b 0 1
+EX px 0 xbuf.x 0 1
+EY py 0 xbuf.y 0 1
+EVCNI pvcni 0 xbuf.vcni 0 1
+EINP pinp 0 bufin 0 1
+ETAP ptap 0 xbuf.tap 0 1
+XP1A pda pinp psa 0 sg13_hv_nmos w=20u l=2u
+XP1B pdb ptap psb 0 sg13_hv_nmos w=20u l=2u
+XP2A psa pda 0 0 sg13_hv_nmos w=8u l=4u
+XP2B psb pdb 0 0 sg13_hv_nmos w=8u l=4u
+XP3A pc3a pinp psb 0 sg13_hv_nmos w=20u l=2u
+XP3B pc3b ptap psa 0 sg13_hv_nmos w=20u l=2u
+XPC3A px pvcni pc3a 0 sg13_hv_nmos w=8u l=0.5u
+XPC3B py pvcni pc3b 0 sg13_hv_nmos w=8u l=0.5u
+
+* voltmeter: a kit resistor whose terminal voltage the model reports after the ac run, so that
+* no separate op run repeats the transient operating point
+EOUT pout 0 out 0 1
+XVOUT 0 pout 0 rppd w=0.5u l=10u
+
 .control
 save out fb vprobe#branch xbuf.tap
 let pm_deg = 180
@@ -58,6 +86,8 @@ let gbw_mhz = 0
 let vout_v = 0
 let pm_now = 0
 let aol_now = 0
+let sat_margin_mv = 0
+let margins = 0
 let beta = 0
 * the first injection's node voltages live here, beside the results
 let vx = 0
@@ -68,14 +98,30 @@ foreach cw 129.1u 134.2u
   alterparam cw=$cw
   reset
   * Every operating point is a 100 us transient from zero at full supply, re-issued because reset
-  * drops it. Steps of 10 ns at most, because longer ones stop on a timestep error in Q1.
+  * drops it. Steps of 10 ns at most, because longer ones stop on a timestep error in Q1. ngspice
+  * repeats it before every analysis, so the levels are read from the first ac run's.
   optran 0 0 0 10n 100u 0
-  op
-  let vout_v = v(out)
-  print vout_v
   alter @vprobe[acmag]=1
   alter @iprobe[acmag]=0
   ac dec 20 10 1g
+  let vout_v = @n.xvout.nr1[v]
+  print vout_v
+
+  * least VDS - VDSAT over the probes, in the order xp1a xp1b xp2a xp2b xp3a xp3b xpc3a xpc3b
+  let margins = vector(8)
+  let margins[0] = @n.xp1a.nsg13_hv_nmos[vds] - @n.xp1a.nsg13_hv_nmos[vdss]
+  let margins[1] = @n.xp1b.nsg13_hv_nmos[vds] - @n.xp1b.nsg13_hv_nmos[vdss]
+  let margins[2] = @n.xp2a.nsg13_hv_nmos[vds] - @n.xp2a.nsg13_hv_nmos[vdss]
+  let margins[3] = @n.xp2b.nsg13_hv_nmos[vds] - @n.xp2b.nsg13_hv_nmos[vdss]
+  let margins[4] = @n.xp3a.nsg13_hv_nmos[vds] - @n.xp3a.nsg13_hv_nmos[vdss]
+  let margins[5] = @n.xp3b.nsg13_hv_nmos[vds] - @n.xp3b.nsg13_hv_nmos[vdss]
+  let margins[6] = @n.xpc3a.nsg13_hv_nmos[vds] - @n.xpc3a.nsg13_hv_nmos[vdss]
+  let margins[7] = @n.xpc3b.nsg13_hv_nmos[vds] - @n.xpc3b.nsg13_hv_nmos[vdss]
+  let margins = 1e3*margins
+  let sat_margin_mv = vecmin(margins)
+  echo saturation margins in mV, xp1a to xpc3b: $&margins
+  print sat_margin_mv
+
   let vy = v(fb)
   let vx = v(out)
   * the divider's ratio, tap over fb, at the lowest frequency

@@ -1,6 +1,7 @@
 * ref_buffer: super class-AB reference buffer, non-inverting gain 1.154 set by an rppd divider
-* Class-AB input pair of cross-coupled cascoded flipped-voltage followers (CFVF), adaptively
-* biased PMOS load at x and adaptively biased tail (the FVF sinks m2a, m2b) mirrored with
+* Class-AB input pair of cross-coupled flipped-voltage followers (FVF) whose cross-coupled
+* devices are cascoded, adaptively biased PMOS load at x and adaptively biased tail (the FVF
+* sinks m2a, m2b) mirrored with
 * factors B = 8 and B/2 into a cascoded output branch whose cascode gates follow x and da
 * through Cbat and sit at vcp and vcn through R_large. The divider runs from fb (joined to
 * out at the macro, so that a loop probe has a place there) to tap and avss.
@@ -11,9 +12,9 @@
 XMNB ibias ibias avss avss sg13_hv_nmos w=4u l=4u    ; reference diode, 4 uA
 XMNP vbp ibias avss avss sg13_hv_nmos w=2u l=4u      ; 2 uA into the PMOS reference
 XMPB vbp vbp avdd avdd sg13_hv_pmos w=2u l=4u        ; PMOS reference, 2 uA
-XMPC vcni ibg avdd avdd sg13_hv_pmos w=2u l=4u       ; 2 uA for the input cascode gate, off in force mode
-XMDC1 vcni vcni vcnm avss sg13_hv_nmos w=8u l=1u     ; vcni = VGS + 2 uA PTAT in rppd, about 1.4 V: VGS falls with
-XRDC vcnm avss avss rppd w=0.5u l=580u               ; temperature as the PTAT drop rises, so the CFVF's upper input edge stays put
+XMPC vcni ibg avdd avdd sg13_hv_pmos w=2u l=4u       ; 2 uA for the cascode gate stack, off in force mode
+XMDC1 vcni vcni vcnm avss sg13_hv_nmos w=8u l=0.5u   ; replica of XMC3A at its 2 uA
+XMDC2 vcnm vcnm avss avss sg13_hv_nmos w=4u l=4u     ; replica of XM2A at half its current, so XM3A's drain sits at da like XM1A's
 XMPN vcn vbp avdd avdd sg13_hv_pmos w=1u l=4u        ; 1 uA for the output NMOS cascode gate
 XMDN vcn vcn avss avss sg13_hv_nmos w=1u l=10u       ; weak diode, vcn about 1.1 V: XMNO's drain near XM2A's
 XMNN vcp ibias avss avss sg13_hv_nmos w=1u l=4u      ; 1 uA for the output PMOS cascode gate
@@ -27,17 +28,17 @@ XMIU ibg fbar avdd avdd sg13_hv_pmos w=2u l=0.4u     ; force mode: Ib off, so th
 XMCU vcni force_hv avss avss sg13_hv_nmos w=1u l=0.45u ; force mode: cascodes off, no class-AB current into x
 XMDUA da force_hv avss avss sg13_hv_nmos w=1u l=0.45u ; force mode: holds XMNO and XM2A off
 XMDUB db force_hv avss avss sg13_hv_nmos w=1u l=0.45u ; same for XM2B
-XMC1A da vcni ca avss sg13_hv_nmos w=8u l=0.5u       ; cascode of the follower input
-XMC1B db vcni cb avss sg13_hv_nmos w=8u l=0.5u       ; same as XMC1A
-XM1A ca inp sa avss sg13_hv_nmos w=20u l=2u          ; input follower, 40 um2 for offset, weak inversion
-XM1B cb tap sb avss sg13_hv_nmos w=20u l=2u          ; same as XM1A
-XM2A sa da avss avss sg13_hv_nmos w=6u l=4u          ; follower sink and adaptive tail: carries Ib + i3b; wide for a small VDSAT, which sets the lower window edge VGS1 + VDSAT2
-XM2B sb db avss avss sg13_hv_nmos w=6u l=4u          ; same as XM2A, carries Ib + i3a
+* The followers' input devices have no cascode: XM2A, XM1A and a cascode would have to fit under
+* VGS2, and at ff and 125 C that leaves about 0.14 V for three saturation margins.
+XM1A da inp sa avss sg13_hv_nmos w=20u l=2u          ; input follower, 40 um2 for offset, weak inversion
+XM1B db tap sb avss sg13_hv_nmos w=20u l=2u          ; same as XM1A
+XM2A sa da avss avss sg13_hv_nmos w=8u l=4u          ; follower sink and adaptive tail: carries Ib + i3b; wide for a small VDSAT, which sets the lower window edge VGS1 + VDSAT2
+XM2B sb db avss avss sg13_hv_nmos w=8u l=4u          ; same as XM2A, carries Ib + i3a
 
 * cross-coupled class-AB pair: gate on one input, source on the other follower's node
 XM3A c3a inp sb avss sg13_hv_nmos w=20u l=2u         ; same as XM1A, so i3a = Ib at balance
 XM3B c3b tap sa avss sg13_hv_nmos w=20u l=2u         ; same as XM1A
-XMC3A x vcni c3a avss sg13_hv_nmos w=8u l=0.5u       ; cascode, keeps XM3A's drain like XM1A's
+XMC3A x vcni c3a avss sg13_hv_nmos w=8u l=0.5u       ; cascode, holds XM3A's drain at da, where XM1A's drain is
 XMC3B y vcni c3b avss sg13_hv_nmos w=8u l=0.5u       ; same as XMC3A
 XMPX x x avdd avdd sg13_hv_pmos w=8u l=1u            ; adaptive load: diode carrying i3a, and 40 uA in force mode
 XMPY y y avdd avdd sg13_hv_pmos w=8u l=1u            ; same as XMPX, so both pairs see equal drains
@@ -46,7 +47,7 @@ XMPY y y avdd avdd sg13_hv_pmos w=8u l=1u            ; same as XMPX, so both pai
 XMPO po x avdd avdd sg13_hv_pmos w=64u l=1u ng=8     ; 8 times XMPX, 16 uA at rest, 320 uA in force mode
 XMCPO out vcp0 po avdd sg13_hv_pmos w=64u l=0.5u ng=8 ; output cascode for gain; wide, so XMPO keeps its drain room in force mode
 XMCNO out vcn0 no avss sg13_hv_nmos w=16u l=0.5u ng=2 ; output cascode for gain
-XMNO no da avss avss sg13_hv_nmos w=24u l=4u ng=3    ; 4 times XM2A, 16 uA at rest
+XMNO no da avss avss sg13_hv_nmos w=32u l=4u ng=4    ; 4 times XM2A, 16 uA at rest
 
 * dynamic cascode gates: follow x and da above 1/(R_large*Cbat), sit at vcp and vcn below
 XRLP vcp vcp0 avss rhigh w=0.5u l=338u               ; R_large 1 MOhm

@@ -491,9 +491,9 @@ def build(netlist):
         cc += unit[::-1] if j % 2 else unit
     no, fo, fd = f("XMNO"), f("XMFO"), f("XMFD")
     nmos = [
-        f("XMNB") + f("XMNP") + f("XMNN"), f("XMDN"), f("XMDC1"),
+        f("XMNB") + f("XMNP") + f("XMNN"), f("XMDN"), f("XMDC1"), f("XMDC2"),
         f("XMDUA") + f("XMCU"), f("XMDUB") + f("XMFIN"),
-        f("XMC1A"), f("XMC3B"), f("XMC3A"), f("XMC1B"),
+        f("XMC3B"), f("XMC3A"),
         ends(cc, "avss"),
         # XMNO's fingers on both sides of XM2A and XM2B
         [dummy(no[0], "avss")] + no[:1], f("XM2A"), no[1:-1], f("XM2B"), no[-1:] + [dummy(no[0], "avss")],
@@ -512,8 +512,8 @@ def build(netlist):
         ("avdd", [ends(interleave(po, f("XMPX") + f("XMPY")), "avdd"), f("XMCPO")]),
     ]
 
-    # resistor block: the divider's equal units interleaved, with dummies; the bias resistor and
-    # R_large in equal segments
+    # resistor block: the divider's equal units interleaved, with dummies; R_large in equal
+    # segments
     up = chain(dev, [name for name in dev if name.startswith("XRUP")], "fb")
     low = chain(dev, [name for name in dev if name.startswith("XRLO")], "tap")
     count = len(up) + len(low)
@@ -527,7 +527,7 @@ def build(netlist):
         near, far = (entry, exit_) if i % 2 == 0 else (exit_, entry)
         columns.append((dev[name].model, dev[name].w, dev[name].l, near, far, 1 if position in up_at else 0))
     columns += spare
-    for name in ("XRDC", "XRLP", "XRLN"):
+    for name in ("XRLP", "XRLN"):
         columns += segments(dev[name])
 
     lay.draw(nmos, pmos, columns, [name for name in dev if dev[name].model == "cap_cmim"])

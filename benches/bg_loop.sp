@@ -20,9 +20,13 @@ XCORE avdd 0 vg va vb vbg vbgf vptat trim_hi trim_lo ib_ea ib_buf bg_core
 XAMP avdd 0 vb va vga ib_ea bg_erramp
 XSTART avdd 0 vg bg_startup
 XTRIM trim_hi trim_lo trim0 trim1 trim2 trim3 trim4 0 bg_trim
-* ref_buffer's bias input: its NMOS diode, and the mux's closed vbgf switch into bufin
+* ref_buffer's bias input, its NMOS diode
 XBUFDIODE ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=4u ng=1
 XWIBUF ib_buf 0 cparasitic c=30f
+
+* voltmeter: a kit resistor whose terminal voltage the model reports after the ac run
+EVBG vbg_sense 0 vbg 0 1
+XVBG 0 vbg_sense 0 rppd w=0.5u l=10u
 
 * Tian probe: x is the amplifier side, y the gates' side
 VPROBE vg vga DC 0 AC 0
@@ -31,17 +35,16 @@ IPROBE 0 vga DC 0 AC 0
 .control
 * Every operating point is a 100 us transient from zero at full supply, with no Newton, gmin or
 * source stepping first, because those settle the bandgap in no true state. Its steps are held
-* to 10 ns, because longer ones stop on a timestep error in Q1 at some corners. The printed
-* levels show the state reached.
+* to 10 ns, because longer ones stop on a timestep error in Q1 at some corners. The level, read
+* at the first ac run's operating point, shows the state reached.
 optran 0 0 0 10n 100u 0
 save vga vg vbg vprobe#branch
 let pm_deg = 0
 let crossover_khz = 0
 let vbg_v = 0
-op
-let vbg_v = v(vbg)
 alter @vprobe[acmag]=1
 ac dec 40 10 100meg
+let vbg_v = @n.xvbg.nr1[v]
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
 ac dec 40 10 100meg

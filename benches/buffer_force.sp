@@ -51,10 +51,18 @@ XCDEC out 0 cap_cmim w={cw} l={cw}
 VPROBE fb out DC 0 AC 0
 IPROBE 0 out DC 0 AC 0
 
+* voltmeters: kit resistors whose terminal voltages the model reports after the ac run
+EOUT pout 0 out 0 1
+XVOUT 0 pout 0 rppd w=0.5u l=10u
+ETAP ptap 0 xbuf.tap 0 1
+XVTAP 0 ptap 0 rppd w=0.5u l=10u
+
 .control
 save out fb vprobe#branch xbuf.tap
 let pm_deg = 180
 let vout_error_mv = 0
+let vout_dc = 0
+let tap_dc = 0
 let pm_now = 0
 let beta = 0
 let vx = 0
@@ -62,18 +70,20 @@ let vy = 0
 
 * loop gain into 25 pF with the tester forcing ATEST at each end and the middle of the range
 * Each operating point is a 100 us transient from zero, with no Newton, gmin or source stepping
-* first, in steps of 10 ns at most, because longer ones stop on a timestep error in Q1.
+* first, in steps of 10 ns at most, because longer ones stop on a timestep error in Q1. ngspice
+* repeats it before every analysis, so the level is read from the first ac run's.
 foreach vtest 0.8 1.2 1.6
   alterparam vtest=$vtest
   reset
   optran 0 0 0 10n 100u 0
-  op
-  * VOUT against the divider's gain times ATEST, so that a force pair left off fails
-  let vout_error_mv = 1000*abs(v(out) - v(out)/v(xbuf.tap)*$vtest)
-  print vout_error_mv
   alter @vprobe[acmag]=1
   alter @iprobe[acmag]=0
   ac dec 20 10 1g
+  * VOUT against the divider's gain times ATEST, so that a force pair left off fails
+  let vout_dc = @n.xvout.nr1[v]
+  let tap_dc = @n.xvtap.nr1[v]
+  let vout_error_mv = 1000*abs(vout_dc - vout_dc/tap_dc*$vtest)
+  print vout_error_mv
   let vy = v(fb)
   let vx = v(out)
   let beta = real(v(xbuf.tap)[0]/v(fb)[0])

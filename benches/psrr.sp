@@ -11,21 +11,26 @@ RMETER atest 0 1G
 .include macro_idle.inc
 .include misabref_tac_reset.inc
 
+* voltmeters: kit resistors whose terminal voltages the model reports after the ac run
+EOUT vout_sense 0 vout 0 1
+XVOUT 0 vout_sense 0 rppd w=0.5u l=10u
+EVBG vbg_sense 0 xdut.vbg 0 1
+XVBG 0 vbg_sense 0 rppd w=0.5u l=10u
+
 .control
 * Every operating point is a 100 us transient from zero at full supply, with no Newton, gmin or
 * source stepping first, because those settle the bandgap in no true state. Its steps are held
-* to 10 ns, because longer ones stop on a timestep error in Q1 at some corners. The printed
-* levels show the state reached.
+* to 10 ns, because longer ones stop on a timestep error in Q1 at some corners. The levels,
+* read at the ac run's operating point, show the state reached.
 optran 0 0 0 10n 100u 0
 save v(vout) v(xdut.vbg) v(avdd)
 let vout_v = 0
 let vbg_v = 0
 let psrr_10k_db = 0
 let psrr_vbg_10k_db = 0
-op
-let vout_v = v(vout)
-let vbg_v = v(xdut.vbg)
 ac dec 20 100 10meg
+let vout_v = @n.xvout.nr1[v]
+let vbg_v = @n.xvbg.nr1[v]
 * ripple against AVDD at the pins, past the supply's RC pole at 16 kHz
 let vout_gain_db = vdb(vout) - vdb(avdd)
 let vbg_gain_db = vdb(xdut.vbg) - vdb(avdd)

@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 // Serial test-access controller of misabref. The tester shifts an 8-bit frame in on TDI at
-// rising TCK, MSB first, and a rising TCK with TLD high copies the whole frame into the mode
-// register instead of shifting. The select lines are decoded from the mode register only while
-// its key field reads 1010, so a register that wakes up with random contents rarely leaves
-// normal mode, and RST_N clears both registers asynchronously.
+// rising TCK, MSB first, and a rising TCK with TLD high loads the four select flops from a
+// decode of the whole frame instead of shifting. Each select pin comes from its own flop, so a
+// load that changes several bits of the frame cannot pulse a select on its way. RST_N clears
+// every flop asynchronously and also gates every output, so the pins are low while it is low,
+// even before the flops have cleared.
 module misabref_tac (
     input  logic tck,
     input  logic tdi,
@@ -24,31 +25,39 @@ module misabref_tac (
   localparam logic [2:0] MODE_FORCE = 3'd4;
 
   logic [7:0] shift;
-  logic [7:0] mode_reg;
   logic       unlocked;
+  logic [3:0] decoded;
+  logic [3:0] selects;
 
-  // shift or load
+  // shift, held during a load
   always_ff @(posedge tck or negedge rst_n) begin
     if (!rst_n) begin
-      shift    <= 8'h00;
-      mode_reg <= 8'h00;
-    end else if (tld) begin
-      mode_reg <= shift;
-    end else begin
+      shift <= 8'h00;
+    end else if (!tld) begin
       shift <= {shift[6:0], tdi};
     end
   end
 
-  assign tdo = shift[7];
+  // Decode of the frame in the shift register, {vbg, ptat, vout, force}. Bit 3 is reserved for
+  // the output range and must read 0, so only 4 of the 256 frames select a test mode.
+  assign unlocked = (shift[7:3] == {KEY, 1'b0});
+  assign decoded = {4{unlocked}} & {shift[2:0] == MODE_OBSERVE_VBG,
+                                    shift[2:0] == MODE_OBSERVE_PTAT,
+                                    shift[2:0] == MODE_OBSERVE_VOUT,
+                                    shift[2:0] == MODE_FORCE};
 
-  // decode; bit 3 is reserved for the output range and must read 0, so only 4 of the 256
-  // register states select a test mode. RST_N gates the decode too, so the selects are low
-  // while it is low even before the flops have cleared (at power-up, or in a simulation that
-  // starts with RST_N low and gives the flops no edge).
-  assign unlocked  = rst_n && (mode_reg[7:3] == {KEY, 1'b0});
-  assign sel_vbg   = unlocked && (mode_reg[2:0] == MODE_OBSERVE_VBG);
-  assign sel_ptat  = unlocked && (mode_reg[2:0] == MODE_OBSERVE_PTAT);
-  assign sel_vout  = unlocked && (mode_reg[2:0] == MODE_OBSERVE_VOUT);
-  assign sel_force = unlocked && (mode_reg[2:0] == MODE_FORCE);
+  // selects, loaded
+  always_ff @(posedge tck or negedge rst_n) begin
+    if (!rst_n) begin
+      selects <= 4'b0000;
+    end else if (tld) begin
+      selects <= decoded;
+    end
+  end
+
+  // The RST_N gate keeps the pins low even where the flops have not cleared, as in a simulation
+  // that starts with RST_N low and gives the flops no edge.
+  assign tdo = rst_n && shift[7];
+  assign {sel_vbg, sel_ptat, sel_vout, sel_force} = {4{rst_n}} & selects;
 
 endmodule

@@ -1,11 +1,15 @@
 `timescale 1ns / 1ps
-// Self-checking bench of misabref_tac against a reference model of the test-access register
+// Self-checking bench of misabref_tac against a reference model of the test-access register.
+// Compiled with TAC_GATES it drives the synthesised netlist, whose flops take random delays.
 module misabref_tac_tb;
 
   localparam real PERIOD = 100.0;
   localparam int UNITS = 8;
   localparam int RANDOM_FRAMES = 400;
   localparam int REPORT_LIMIT = 20;
+
+  // a select may change this long after its load edge, at most once
+  localparam real SETTLE = 5.0;
 
   logic tck = 1'b0;
   logic tdi = 1'b0;
@@ -23,33 +27,86 @@ module misabref_tac_tb;
   integer seed = 1729;
   int failures = 0;
   int reset_unknown_outputs = 0;
+  int select_faults = 0;
   int comparisons = 0;
   int reports = 0;
   bit clock_on = 1'b0;
 
-  // deposits into every unit's registers
-  logic [7:0] deposit_shift;
-  logic [7:0] deposit_mode;
-  event deposit_now;
+  // comparison
+  task automatic report(string what);
+    if (reports < REPORT_LIMIT) $display("mismatch at %0t ps: %s", $time, what);
+    reports++;
+  endtask
 
-  // power-up contents: key 1010 with each test mode, the reserved bit, and random states
-  function automatic logic [15:0] powerup_contents(int unit_index);
+  // Select changes. RST_N low from the start counts as the power-up clear, and every load edge
+  // and fall of RST_N opens a new window.
+  realtime select_event_time = 0.0;
+  int select_changes[UNITS][4];
+
+  task automatic open_select_window();
+    select_event_time = $realtime;
+    for (int u = 0; u < UNITS; u++) for (int k = 0; k < 4; k++) select_changes[u][k] = 0;
+  endtask
+
+  always @(posedge tck) if (tld === 1'b1 && rst_n === 1'b1) open_select_window();
+  always @(negedge rst_n) open_select_window();
+
+  function automatic string output_name(int k);
+    case (k)
+      4: return "sel_vbg";
+      3: return "sel_ptat";
+      2: return "sel_vout";
+      1: return "sel_force";
+      default: return "tdo";
+    endcase
+  endfunction
+
+  // Output changes, k from 4 (sel_vbg) down to 0 (tdo). With RST_N low an output may only fall
+  // to 0, and this catches one that leaves 0 between the reset samples. With RST_N high a select
+  // may change once in each window, and TDO is free.
+  task automatic note_output_change(int u, int k, logic value);
+    if (rst_n !== 1'b1) begin
+      if (value !== 1'b0) begin
+        reset_unknown_outputs++;
+        report($sformatf("unit %0d %s changed to %b with RST_N low", u, output_name(k), value));
+      end
+      return;
+    end
+    if (k == 0) return;
+    select_changes[u][k-1] = select_changes[u][k-1] + 1;
+    if ($realtime - select_event_time > SETTLE) begin
+      select_faults++;
+      failures++;
+      report($sformatf("unit %0d %s changed to %b with no load", u, output_name(k), value));
+    end else if (select_changes[u][k-1] > 1) begin
+      select_faults++;
+      failures++;
+      report($sformatf("unit %0d %s changed %0d times after one load", u, output_name(k),
+                       select_changes[u][k-1]));
+    end
+  endtask
+
+  // power-up contents of the RTL's flops, {shift, selects}; the last unit keeps X
+`ifndef TAC_GATES
+  function automatic logic [11:0] powerup_contents(int unit_index);
     integer local_seed;
     logic [7:0] shift_value;
-    logic [7:0] mode_value;
+    logic [3:0] select_value;
     local_seed = 500 + 7 * unit_index;
     shift_value = $random(local_seed);
-    mode_value = $random(local_seed);
+    select_value = $random(local_seed);
     case (unit_index)
-      0: mode_value = 8'hA1;
-      1: mode_value = 8'hA2;
-      2: mode_value = 8'hA3;
-      3: mode_value = 8'hA4;
-      4: mode_value = 8'hAC;
+      0: select_value = 4'b1000;
+      1: select_value = 4'b0100;
+      2: select_value = 4'b0010;
+      3: select_value = 4'b0001;
+      4: select_value = 4'b1111;
       default: ;
     endcase
-    return {shift_value, mode_value};
+    if (unit_index < 5) shift_value[7] = 1'b1;
+    return {shift_value, select_value};
   endfunction
+`endif
 
   for (genvar u = 0; u < UNITS; u++) begin : unit
     misabref_tac dut (
@@ -64,17 +121,23 @@ module misabref_tac_tb;
         .sel_force(sel_force[u])
     );
 
-    // deposits; a procedural write into the design's registers, as $deposit would make
-    initial begin
-      logic [15:0] contents;
-      contents = powerup_contents(u);
-      dut.shift = contents[15:8];
-      dut.mode_reg = contents[7:0];
+`ifndef TAC_GATES
+    // presets; a procedural write into the design's flops, as $deposit would make
+    if (u < UNITS - 1) begin : preset
+      initial begin
+        logic [11:0] contents;
+        contents = powerup_contents(u);
+        dut.shift = contents[11:4];
+        dut.selects = contents[3:0];
+      end
     end
+`endif
 
-    always @(deposit_now) begin
-      dut.shift = deposit_shift;
-      dut.mode_reg = deposit_mode;
+    // every change of each output line
+    logic [4:0] unit_outputs;
+    assign unit_outputs = {sel_vbg[u], sel_ptat[u], sel_vout[u], sel_force[u], tdo[u]};
+    for (genvar k = 0; k < 5; k++) begin : line
+      always @(unit_outputs[k]) note_output_change(u, k, unit_outputs[k]);
     end
   end
 
@@ -100,6 +163,7 @@ module misabref_tac_tb;
   function automatic logic model_tdo();
     int count;
     count = shifted_bits.size();
+    if (rst_n !== 1'b1) return 1'b0;
     return (count >= 8) ? shifted_bits[count-8] : 1'b0;
   endfunction
 
@@ -131,12 +195,6 @@ module misabref_tac_tb;
     end
   end
 
-  // comparison
-  task automatic report(string what);
-    if (reports < REPORT_LIMIT) $display("mismatch at %0t ps: %s", $time, what);
-    reports++;
-  endtask
-
   task automatic compare_outputs(string where);
     logic [3:0] expected;
     logic [3:0] actual;
@@ -163,27 +221,16 @@ module misabref_tac_tb;
     compare_outputs("clock");
   end
 
-  // reset watch: selects low whenever RST_N is low, every output known 0 once the
-  // registers have been cleared by an assertion or by a clock edge during reset
-  bit cleared = 1'b0;
-
-  always @(negedge rst_n) if ($time > 0) cleared = 1'b1;
-  always @(posedge tck) if (rst_n === 1'b0) cleared = 1'b1;
-  always @(posedge rst_n) cleared = 1'b0;
-
+  // reset watch: every output known 0 whenever RST_N is low
   task automatic check_reset_outputs(string where);
     for (int u = 0; u < UNITS; u++) begin
-      logic [3:0] selects;
-      selects = {sel_vbg[u], sel_ptat[u], sel_vout[u], sel_force[u]};
-      for (int k = 0; k < 4; k++) begin
-        if (selects[k] !== 1'b0) begin
+      logic [4:0] outputs;
+      outputs = {sel_vbg[u], sel_ptat[u], sel_vout[u], sel_force[u], tdo[u]};
+      for (int k = 0; k < 5; k++) begin
+        if (outputs[k] !== 1'b0) begin
           reset_unknown_outputs++;
-          report($sformatf("%s unit %0d selects %b with RST_N low", where, u, selects));
+          report($sformatf("%s unit %0d outputs %b (selects, tdo), not 0", where, u, outputs));
         end
-      end
-      if (cleared && tdo[u] !== 1'b0) begin
-        reset_unknown_outputs++;
-        report($sformatf("%s unit %0d tdo %b after reset", where, u, tdo[u]));
       end
     end
   endtask
@@ -194,15 +241,6 @@ module misabref_tac_tb;
     forever begin
       if (rst_n === 1'b0) check_reset_outputs("reset sample");
       #10;
-    end
-  end
-
-  // a select that rises while RST_N is low is caught between samples
-  always @(sel_vbg or sel_ptat or sel_vout or sel_force) begin
-    if (rst_n === 1'b0 && (|sel_vbg || |sel_ptat || |sel_vout || |sel_force
-                           || $isunknown({sel_vbg, sel_ptat, sel_vout, sel_force}))) begin
-      reset_unknown_outputs++;
-      report("select changed to a non-zero value with RST_N low");
     end
   end
 
@@ -269,24 +307,15 @@ module misabref_tac_tb;
     end
   endtask
 
-  task automatic deposit(input logic [7:0] shift_value, input logic [7:0] mode_value);
-    @(negedge tck);
-    tdi = random_bit();
-    tld = 1'b0;
-    #20;
-    deposit_shift = shift_value;
-    deposit_mode = mode_value;
-    ->deposit_now;
-    #1;
-    shifted_bits.delete();
-    for (int i = 7; i >= 0; i--) shifted_bits.push_back(shift_value[i]);
-    model_mode = mode_value;
-    compare_outputs("deposit");
-  endtask
-
-  int select_states = 0;
+  int select_frames = 0;
 
   initial begin
+`ifdef TAC_GATES
+    $display("netlist run: generic gates, flops with random clock-to-Q, no presets");
+`else
+    $display("RTL run: flops preset at random, the last unit left unknown");
+`endif
+
     // power-up: 20 us with RST_N low and no TCK while the inputs wander
     repeat (100) begin
       #200;
@@ -307,6 +336,22 @@ module misabref_tac_tb;
     // every mode with the key, then with the reserved bit set
     for (int mode = 0; mode < 8; mode++) send_frame({4'b1010, 1'b0, 3'(mode)});
     for (int mode = 0; mode < 8; mode++) send_frame({4'b1010, 1'b1, 3'(mode)});
+
+    // loads that change several frame bits at once, each several times
+    repeat (8) begin
+      send_frame(8'hA5);
+      send_frame(8'hA0);
+      send_frame(8'hA1);
+      send_frame(8'hA2);
+      send_frame(8'hA3);
+      send_frame(8'hA4);
+      send_frame(8'hA7);
+      send_frame(8'hA8);
+      send_frame(8'hA4);
+      send_frame(8'h2C);
+      send_frame(8'hA1);
+      send_frame(8'h5E);
+    end
 
     // every wrong key with each test mode, each after a valid frame
     for (int key = 0; key < 16; key++) begin
@@ -402,19 +447,21 @@ module misabref_tac_tb;
       if (random_below(40) == 0) reset_pulse(5 + 5 * random_below(18), 1 + random_below(3));
     end
 
-    // every register state with RST_N high and random shift contents
-    for (int state = 0; state < 256; state++) begin
-      deposit($random(seed), 8'(state));
-      if (|{sel_vbg[0], sel_ptat[0], sel_vout[0], sel_force[0]}) select_states++;
+    // every frame, loaded
+    for (int frame = 0; frame < 256; frame++) begin
+      send_frame(8'(frame));
+      #(PERIOD / 4);
+      if (|{sel_vbg[0], sel_ptat[0], sel_vout[0], sel_force[0]}) select_frames++;
     end
-    $display("decode: %0d of 256 register states set a select", select_states);
-    if (select_states != 4) failures++;
+    $display("decode: %0d of 256 frames set a select", select_frames);
+    if (select_frames != 4) failures++;
 
     reset_pulse(30, 1);
     repeat (2) @(posedge tck);
     #(PERIOD / 2);
 
     $display("compared %0d outputs", comparisons);
+    $display("select changes outside a load or more than one a load: %0d", select_faults);
     $display("reset_unknown_outputs = %0d", reset_unknown_outputs);
     $display("failures = %0d", failures);
     $finish(0);

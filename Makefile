@@ -66,17 +66,43 @@ crossings:
 	tools/crossings.sh
 
 # controller bench in Icarus, and the controller through the stock OpenROAD flow (build/flow)
-.PHONY: logic-bench flow
+.PHONY: logic-bench logic-figures flow flow-figures
 LOGIC_BENCH := build/logic_bench
 
-logic-bench:
-	@mkdir -p $(LOGIC_BENCH)
-	@iverilog -g2012 -Wall -o $(LOGIC_BENCH)/misabref_tac_tb.vvp logic/misabref_tac_tb.sv logic/misabref_tac.sv
-	@set -o pipefail; vvp -n $(LOGIC_BENCH)/misabref_tac_tb.vvp | tee $(LOGIC_BENCH)/run.log
-	@grep -q '^reset_unknown_outputs = [0-9]' $(LOGIC_BENCH)/run.log && grep -q '^failures = [0-9]' $(LOGIC_BENCH)/run.log
+# signoff reads no figure from a command that exits non-zero, so its benches call the -figures
+# targets, which fail only when a run gives no figures. logic-bench and flow also fail when a
+# figure misses its limit.
 
-flow:
+# The testbench runs on the RTL and on a netlist in generic gates whose flops take random
+# clock-to-Q delays, and each run prints its own figures.
+logic-figures:
+	@mkdir -p $(LOGIC_BENCH)
+	@yosys -q -l $(LOGIC_BENCH)/yosys.log \
+	  -p 'script logic/misabref_tac_gates.ys; write_verilog -noattr $(LOGIC_BENCH)/misabref_tac_gates.v'
+	@iverilog -g2012 -Wall -o $(LOGIC_BENCH)/rtl.vvp logic/misabref_tac_tb.sv logic/misabref_tac.sv
+	@iverilog -g2012 -Wall -Wno-timescale -DTAC_GATES -o $(LOGIC_BENCH)/gates.vvp logic/misabref_tac_tb.sv \
+	  $(LOGIC_BENCH)/misabref_tac_gates.v logic/tac_sim_flop.sv
+	@set -o pipefail; for run in rtl gates; do \
+	  vvp -n $(LOGIC_BENCH)/$$run.vvp | tee $(LOGIC_BENCH)/$$run.log || exit 1; \
+	  grep -q '^reset_unknown_outputs = [0-9]' $(LOGIC_BENCH)/$$run.log \
+	    && grep -q '^failures = [0-9]' $(LOGIC_BENCH)/$$run.log || exit 1; \
+	done
+
+logic-bench: logic-figures
+	@for run in rtl gates; do \
+	  grep -q '^failures = 0$$' $(LOGIC_BENCH)/$$run.log \
+	    && grep -q '^reset_unknown_outputs = 0$$' $(LOGIC_BENCH)/$$run.log \
+	    || { echo "logic bench: failed checks in the $$run run" >&2; exit 1; }; \
+	done
+
+flow-figures:
 	@bash logic/flow/run_flow.sh
+
+flow: flow-figures
+	@awk -F ' = ' '$$1 == "route_violations" { count++; if ($$2 != 0) missed = 1 } \
+	  $$1 ~ /_slack_/ { count++; if ($$2 < 0) missed = 1 } \
+	  END { if (count != 5 || missed) { print "flow: a figure is missing or misses its limit" > "/dev/stderr"; exit 1 } }' \
+	  build/flow/figures.txt
 
 clean:
 	rm -rf build

@@ -16,8 +16,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
-# floorplan
-export CORE_UTILIZATION = 35
+# A fixed floorplan, because a core sized from the cell count can be too narrow for the
+# stock grid's TopMetal straps (PDN-0185).
+export DIE_AREA = 0 0 94 94
+export CORE_AREA = 17.5 17.5 76.5 76.5
 export PLACE_DENSITY = 0.60
 
 # Liberty's fanout limit of 8 holds on the clock tree too

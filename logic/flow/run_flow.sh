@@ -36,11 +36,11 @@ run_tcl() {
     echo "$script failed; log in build/flow/$name.log" >&2
     exit 1
   fi
-  cat "$work/$name.txt"
+  tee -a "$work/figures.txt" < "$work/$name.txt"
 }
 
 TAC_DRC_REPORT=$work/final_drc.rpt run_tcl route_violations drc.tcl
-TAC_LIB=$lib_dir/sg13g2_stdcell_slow_1p08V_125C.lib TAC_DELAY=max TAC_FIGURE=setup_slack_ns \
-  run_tcl setup_slow timing.tcl
-TAC_LIB=$lib_dir/sg13g2_stdcell_fast_1p32V_m40C.lib TAC_DELAY=min TAC_FIGURE=hold_slack_ns \
-  run_tcl hold_fast timing.tcl
+TAC_LIB=$lib_dir/sg13g2_stdcell_slow_1p08V_125C.lib \
+  TAC_SETUP_FIGURE=setup_slack_ns TAC_HOLD_FIGURE=hold_slack_slow_ns run_tcl slow timing.tcl
+TAC_LIB=$lib_dir/sg13g2_stdcell_fast_1p32V_m40C.lib \
+  TAC_SETUP_FIGURE=setup_slack_fast_ns TAC_HOLD_FIGURE=hold_slack_ns run_tcl fast timing.tcl

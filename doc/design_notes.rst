@@ -350,24 +350,146 @@ an error, which is no catch. w=3u gave 247.8 ns, 25 % from the model, too close 
 Test-access controller
 ----------------------
 
-misabref_tac (logic/misabref_tac.sv) is checked by a self-checking Icarus testbench
-(logic/misabref_tac_tb.sv, ``make logic-bench``). The testbench drives eight copies of the
-register from one tester at 10 MHz, with TDI and TLD changed at the falling edge of TCK, and
-compares every output of every copy after every clock against a reference model of its own.
-That model keeps the bits shifted since the last reset and decodes the loaded frame by a table
-of whole bytes (A1 to A4 hex). The reset test presets the registers at random, with the key and
-a test mode among them, and holds RST_N low while DVDD ramps. With RST_N high, 4 of the 256
-register states set a select. The testbench was also run on hand-made variants of the RTL (key
-1011, LSB-first shift, load on TLD low, TDO from bit 6, synchronous reset, no reset of either
-register, the decode without its RST_N gate or without bit 3, a mode code moved, a shift
-during the load, the falling clock edge), and each variant failed it.
+misabref_tac (logic/misabref_tac.sv) has an 8-bit shift register and four select flops. At the
+load edge (rising TCK with TLD high) each select flop takes its bit of a decode of the shift
+register, and the shift register holds. Every select pin is its own flop behind an AND gate
+with RST_N, so a load changes each select once at most, whatever bits differ between the old and
+the new frame. The first controller stored the frame in a mode register and decoded that at the
+pins, so a load from 0xA5 to 0xA0 could pulse FORCE on its way through 0xA4 (0xA1 to 0xA2 could
+pulse SEL_VOUT, 0xA3 to 0xA4 SEL_VBG or SEL_PTAT) whenever the register's bits switched in an
+unlucky order. RST_N clears every flop and also gates TDO and the selects, so all five pins are
+low while RST_N is low, even where no edge has cleared the flops yet.
 
-The stock OpenROAD flow (logic/flow, ``make flow``) takes about 30 s on two cores. Its SDC gives
+Note that the select flops carry no key. The stored frame needed its key to select, so a
+register that woke up at random with RST_N high selected a test mode in 4 of 256 states. Four
+select flops that wake up at random select one in 15 of 16. RST_N held low while DVDD ramps, as
+the datasheet asks, clears them, and the mux's exclusivity in the AVDD domain is unchanged.
+
+``make logic-bench`` runs the self-checking testbench (logic/misabref_tac_tb.sv) twice, on the
+RTL and on a netlist in generic gates that Yosys makes from it (logic/misabref_tac_gates.ys).
+The netlist's flops (logic/tac_sim_flop.sv) draw a clock-to-Q delay between 0.1 and 1 ns at
+every edge, so flops loaded at one edge change in a random order, as on silicon, and a decode
+of several flops shows its pulses there. Each run drives eight copies of the controller from
+one tester at 10 MHz, with TDI and TLD changed at the falling edge of TCK, and checks:
+
+* every output of every copy after every clock against a reference model of its own, which keeps
+  the bits shifted since the last reset and decodes the loaded frame by a table of whole bytes
+  (A1 to A4 hex);
+* that a select changes only within 5 ns after a load edge or a fall of RST_N, and once at most
+  in that window (loads from 0xA5 to 0xA0, 0xA1 to 0xA2, 0xA3 to 0xA4 and 0xA7 to 0xA8 are
+  repeated eight times, besides the random frames);
+* that all five outputs are known 0 whenever RST_N is low, sampled every 10 ns and at every
+  change of an output (figure reset_unknown_outputs);
+* that 4 of the 256 frames set a select once loaded.
+
+The power-up holds RST_N low for 20 us without an edge and without TCK, as while DVDD ramps. In
+the RTL run seven copies start with their flops preset (a select each, all four, or random
+states, and TDO's bit high in five), and the eighth starts unknown. In the netlist run every
+flop starts unknown. An output that depends on an uncleared flop under reset is then counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Compared outputs
+     - failures
+     - reset_unknown_outputs
+     - Select changes outside a load or twice after one
+   * - RTL
+     - 327616
+     - 0
+     - 0
+     - 0
+   * - Gate netlist, random flop delays
+     - 327616
+     - 0
+     - 0
+     - 0
+
+``make logic-bench`` fails when either run reports a failure or an unknown output. signoff
+reads no figure from a command that exits non-zero. A trial with that target as the logic bench
+reported logic_bench and logic_reset as "not measured", and the planted fault
+tac_shift_lsb_first was not caught ("no item of spec:logic_bench went from pass to fail"). The
+logic bench therefore runs ``make -s logic-figures``, the same runs without that last judgment,
+which fails only when a run gives no figures. With it the fault is caught (``signoff run
+--only faults`` on a configuration holding the logic bench and that fault alone). Both runs
+print their figures under the same names, and signoff judges every value printed.
+
+The testbench was run on hand-made variants of the RTL, and each failed it. Figures are
+failures and reset_unknown_outputs of the RTL run and of the netlist run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - RTL run
+     - Netlist run
+   * - First controller, with the frame decoded at the pins (presets aimed at its mode register)
+     - 264, 12035
+     - 988, 16040
+   * - The same with TDO gated by RST_N
+     - 264, 0
+     - 988, 0
+   * - TDO without its RST_N gate
+     - 0, 12035
+     - 0, 16040
+   * - Selects without their RST_N gate
+     - 0, 32092
+     - 0, 64160
+   * - Select flops loaded at every clock
+     - 14256, 0
+     - 14256, 0
+   * - Select pins decoded from the shift register, no select flops
+     - 18720, 0
+     - 23142, 0
+   * - Select flops without reset
+     - 128, 16
+     - 144, 16
+   * - Shift register without reset
+     - 480, 40
+     - 776, 40
+   * - Key 1011
+     - 14760, 0
+     - 14760, 0
+   * - LSB-first shift
+     - 47528, 0
+     - 47528, 0
+   * - Load on TLD low
+     - 46544, 0
+     - 46544, 0
+   * - TDO from bit 6
+     - 36440, 0
+     - 36440, 0
+   * - Synchronous reset
+     - 16, 0
+     - 16, 0
+   * - Decode without bit 3
+     - 1961, 0
+     - 1961, 0
+   * - Force mode code moved to 5
+     - 5896, 0
+     - 5896, 0
+   * - Shift during the load
+     - 29776, 0
+     - 29776, 0
+   * - Falling clock edge
+     - 2928, 0
+     - 2928, 0
+
+On the first controller the RTL run found pulses too (264): the decode's key compare is a net
+of its own that settles after the mode compare in Icarus's zero-delay evaluation. That depends
+on the simulator's order of evaluation, and the netlist run is the check that does not. The
+same controller on the previous testbench with its power-up presets removed gave failures = 0
+and reset_unknown_outputs = 0, although TDO read X in all eight copies until the first TCK
+edge under reset, because that testbench checked TDO only once an edge had cleared the
+register.
+
+The stock OpenROAD flow (logic/flow, ``make flow``) takes about 45 s on two cores. Its SDC gives
 TCK a 100 ns period, the tester's inputs 0 to 10 ns after the falling edge, the outputs 20 ns
 of setup before the next rising edge, and derates of 5 percent early and late on cells and
 nets. The flow script times the final database with one Liberty corner loaded in each session,
-on the flow's own extraction, and runs the router's rule check on it, fill included. These
-settings mattered:
+on the flow's own extraction, and reports setup and hold at each. It also runs the router's rule
+check on the database, fill included. These settings mattered:
 
 .. list-table::
    :header-rows: 1
@@ -375,10 +497,11 @@ settings mattered:
    * - Setting
      - Value
      - Reason
-   * - CORE_UTILIZATION
-     - 35
-     - At 40 percent the core is 52.9 um wide, too narrow for the stock grid's TopMetal2 straps
-       (PDN-0185). The die is 94 um square
+   * - DIE_AREA, CORE_AREA
+     - 94 um square, core about 17.5 um in from each edge
+     - A core sized by CORE_UTILIZATION follows the cell count. At 35 percent the die was 94 um
+       square with the mode register, and with the select flops the core was 51.4 um wide, too
+       narrow for the stock grid's TopMetal1 straps (PDN-0185)
    * - CORNERS, HOLD_SLACK_MARGIN
      - slow fast, 0.1 ns
      - The flow repairs setup at the slow and hold at the fast library
@@ -395,8 +518,23 @@ settings mattered:
      - fill_1 to fill_8
      - No decap cells
 
-The worst setup path runs from RST_N through the decode's gate to a select output, and the worst
-hold path from one shift stage to the next.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow library (1.08 V, 125 C)
+     - Fast library (1.32 V, -40 C)
+   * - Setup slack (ns)
+     - 18.926 (flow_setup)
+     - 19.433 (flow_setup_fast)
+   * - Hold slack (ns)
+     - 0.390 (flow_hold_slow)
+     - 0.135 (flow_hold)
+
+Routing left 0 violations (``make flow``, routed layout). The worst setup path runs from RST_N
+through its gate to TDO or a select pin, and the worst hold path from a select flop back to its
+own input through the load mux. ``make flow`` fails when a figure misses its limit, and
+signoff's flow bench runs ``make -s flow-figures`` for the reason given above.
 
 In the macro runs the controller is its RTL in ngspice's d_cosim with Icarus
 (benches/misabref_tac.inc). Receivers switch at about DVDD/2, and the register's outputs drive
@@ -419,6 +557,11 @@ library buffer holds low through more resistance than 1 kOhm, and AVDD reaches t
 the level shifters. At slow the core's rejection at 10 kHz falls from 66.0 to 62.9 dB, and the
 partial cancellation between the core and the buffer that gave 84.8 dB at VOUT is lost. The
 row's limit is 45 dB.
+
+With the select flops, mux at typical prints the same figures as with the mode register, to
+every printed digit: 1.0413 V on ATEST in observe VBG, VOUT at 0.92368 V in force mode from
+0.8 V, an observe recovery of 0 us and a force exit of 8.2058 us (``signoff sim`` with
+``--samples 0``, extracted ref_buffer, once before and once after ``make logic``).
 
 Corner crossings
 ----------------
@@ -528,8 +671,39 @@ Reserved bit and reset in the controller's decode
    d_cosim runs start. RST_N now gates the decode, so every select is low while RST_N is low,
    whatever the registers hold. The testbench then printed ``failures = 0`` and
    ``reset_unknown_outputs = 0`` after 221416 output comparisons, against 1857 and 10026 on the
-   RTL as first written. TDO still shows the preset register until the first TCK edge under
-   reset, because only the selects are gated.
+   RTL as first written. TDO still showed the preset register until the first TCK edge under
+   reset, because only the selects were gated (see TDO unknown under reset).
+
+Select pulses at a load
+   The first controller decoded its stored frame at the pins. A load that changes several bits
+   (0xA5 to 0xA0, 0xA1 to 0xA2, 0xA3 to 0xA4) passes through other frames while the bits switch,
+   and the decode can pulse FORCE, SEL_VOUT or SEL_VBG on the way. The RTL testbench could not
+   see it, because a zero-delay register changes all its bits at once. The selects are now
+   flops loaded from a decode of the shift register, and the testbench's netlist run, whose
+   flops switch in a random order, holds each select to one change a load. On the first
+   controller it counted 988 failures (see Test-access controller).
+
+TDO unknown under reset
+   With the testbench's power-up presets removed, TDO stayed X in all eight copies through the
+   whole 20 us reset, and the testbench still printed ``reset_unknown_outputs = 0``, because it
+   checked TDO only once an edge had cleared the register. RST_N now gates TDO as it gates the
+   selects, the testbench checks every output whenever RST_N is low, and one copy in the RTL
+   run and every flop in the netlist run start unknown.
+
+Bench target that passed with failures
+   ``make logic-bench`` checked only that the figure lines were printed, so it exited 0 with
+   failures. It now fails when either run reports one. signoff then read no figure from it, so
+   signoff's logic and flow benches call the -figures targets (see Test-access controller).
+
+Pre-increment on an array element in Icarus
+   ``++select_changes[u][k]`` in a testbench task compiled, and vvp refused the program
+   ("unresolved functor reference"). The count is now written as an assignment.
+
+Core too narrow for the power grid
+   With the select flops in place of the mode register, the controller has 12 flops instead of
+   16, and a core sized at 35 percent utilization came out 51.4 um wide. The flow stopped at the
+   power grid (PDN-0185, TopMetal1 straps need more width). The floorplan is now fixed at a
+   94 um die, the size it had before.
 
 Cold transients at the slow corner
    At slow with the 1 ms ramp the first cut stopped near AVDD = 0.69 V ("timestep too small").

@@ -76,7 +76,7 @@ def test_model_and_logic_rows_name_what_made_them():
                                        "model, parameters from the schematic, ref_buffer extracted",
                                        "missed (stretch)"]
     assert lines["logic_bench"][4] == "0.000"
-    assert lines["logic_bench"][7] == "RTL in Icarus"
+    assert lines["logic_bench"][7] == "RTL and gate netlist in Icarus"
 
 
 def test_generated_file_names_its_generator_and_runs(tmp_path):

@@ -31,7 +31,7 @@ misabref_tac <-- TCK TDI TLD RST_N, --> TDO
 | bg_trim | ip/bg_trim.spice | 5-bit rppd ladder with NMOS bypass switches; a high bit removes its segment, so VOUT falls as the code rises |
 | ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled cascoded flipped-voltage followers, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 1 pF and 1 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.45 pF; PMOS force pair on only in force mode |
 | test_mux | ip/test_mux.spice | DVDD-to-AVDD select shifters that hold every switch open without DVDD, fixed observe priority, break-before-make force path fed forward, T-switches; bufin holds on 8 pF while VBG is observed, behind a switch that opens in force mode |
-| misabref_tac | logic/misabref_tac.sv | Serial test-access controller on DVDD: an 8-bit shift register and a mode register whose select lines are decoded only behind the key 1010 and while RST_N is high |
+| misabref_tac | logic/misabref_tac.sv | Serial test-access controller on DVDD: an 8-bit shift register and four select flops, loaded at the load edge from a decode of the frame (key 1010, bit 3 low); RST_N clears every flop and holds every output low |
 | misabref | ip/misabref.spice | Top level with estimated loads on the wiring between blocks |
 
 ## Pins
@@ -45,12 +45,14 @@ misabref_tac <-- TCK TDI TLD RST_N, --> TDO
 | TRIM[4:0] | input | AVDD CMOS | static trim code from the chip's fuses. The bypass switches' sources sit near 0.7 V, so a DVDD-level high does not turn them on. A high bit removes a segment, so VOUT falls as the code rises |
 | TCK, TDI, TLD | input | DVDD CMOS | serial clock (10 MHz at most), data and load strobe of the test-access register |
 | RST_N | input | DVDD CMOS | asynchronous reset to normal mode; hold it low while DVDD ramps |
-| TDO | output | DVDD CMOS | last bit of the shift register |
+| TDO | output | DVDD CMOS | last bit of the shift register, low while RST_N is low |
 
 The tester shifts an 8-bit frame in on TDI at rising TCK, MSB first, and a rising TCK with TLD
-high copies it into the mode register. The select lines are decoded only while the register's
-key field reads 1010 and RST_N is high, so a register that wakes up at random stays in normal
-mode in 252 of 256 cases, and RST_N clears it.
+high loads the four select flops from a decode of the frame instead of shifting. Only the
+frames 0xA1 to 0xA4 set a select, and each select pin is driven by its own flop, so it
+changes only at a load edge, once at most, whatever bits differ between two frames. RST_N
+clears every flop and holds TDO and the selects low while it is low. The flops wake up at
+random, so RST_N must be low while DVDD ramps.
 
 | Bits | Field | Values |
 |---|---|---|
@@ -123,17 +125,21 @@ and the extracted netlist gives buffer_pm_drawn of 73.4, 75.2 and 70.0 degrees a
 and fast (buffer_loop).
 
 The model runs at typical on parameters from its own block runs, and the controller's rows have
-no analog corner.
+no analog corner. The controller's figures below come from `make logic-bench` and `make flow`,
+which print what signoff's logic and flow benches read. Each logic figure is the worse of the
+testbench's two runs, on the RTL and on a gate netlist with random flop delays.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
 | model_settling (%, settling to 1 mV, model against transistors) | 20 max | 5.1 (model 185.6 ns, transistors 195.6 ns) | model; schematic with ref_buffer extracted | model |
 | model_inl (LSB, stretch) | 0.25 max | 3.375 | model | model |
-| logic_bench (failed checks) | 0 max | 0 | RTL in Icarus | logic |
-| logic_reset (unknown outputs after reset) | 0 max | 0 | RTL in Icarus | logic |
+| logic_bench (failed checks, select pulses included) | 0 max | 0 | RTL and gate netlist in Icarus | logic |
+| logic_reset (outputs not low while RST_N is low) | 0 max | 0 | RTL and gate netlist in Icarus | logic |
 | flow_routing (violations after detailed routing) | 0 max | 0 | routed layout | flow |
-| flow_setup (ns, slow library, 5 percent derate) | 0 min | 18.83 | routed layout | flow |
-| flow_hold (ns, fast library, 5 percent derate) | 0 min | 0.134 | routed layout | flow |
+| flow_setup (ns, slow library, 5 percent derate) | 0 min | 18.93 | routed layout | flow |
+| flow_hold_slow (ns, slow library, 5 percent derate, own) | 0 min | 0.390 | routed layout | flow |
+| flow_setup_fast (ns, fast library, 5 percent derate, own) | 0 min | 19.43 | routed layout | flow |
+| flow_hold (ns, fast library, 5 percent derate) | 0 min | 0.135 | routed layout | flow |
 
 Four planted faults are caught, as they must be. A Miller capacitor typed ten times too small
 makes bg_loop_pm fail. bg_core's bias mirror for the buffer typed with the length of its
@@ -151,8 +157,9 @@ prints signoff/pending and calls `make test`. Other targets:
 
 | Target | What it does |
 |---|---|
-| `make logic-bench` | the controller's self-checking Icarus testbench and reset test |
-| `make flow` | the controller through the stock OpenROAD flow in build/flow, with its routing and slack figures |
+| `make logic-bench` | the controller's self-checking Icarus testbench and reset test, on the RTL and on a gate netlist; fails when a check fails |
+| `make flow` | the controller through the stock OpenROAD flow in build/flow, with its routing figure and its setup and hold slack at both library corners; fails when a figure misses its limit |
+| `make logic-figures`, `make flow-figures` | the same runs for signoff, which reads no figure from a command that exits non-zero; they fail only when a run gives no figures |
 | `make frames` | regenerates the tester frames (benches/*_frames.inc) from tools/tac_frames.py |
 | `make datasheet` | regenerates the datasheet's tables and plots from build/signoff |
 | `make crossings` | the block benches at the corner crossings outside signoff (about an hour) |

@@ -350,20 +350,26 @@ an error, which is no catch. w=3u gave 247.8 ns, 25 % from the model, too close 
 Test-access controller
 ----------------------
 
-misabref_tac (logic/misabref_tac.sv) has an 8-bit shift register and four select flops. At the
-load edge (rising TCK with TLD high) each select flop takes its bit of a decode of the shift
-register, and the shift register holds. Every select pin is its own flop behind an AND gate
-with RST_N, so a load changes each select once at most, whatever bits differ between the old and
-the new frame. The first controller stored the frame in a mode register and decoded that at the
+misabref_tac (logic/misabref_tac.sv) has an 8-bit shift register, four select flops and four
+key flops. At the load edge (rising TCK with TLD high) each select flop takes its bit of a
+decode of the shift register, the key flops take the frame's key field, and the shift register
+holds. A select pin is its own flop ANDed with the stored key, with the complements of the other
+three select flops and with RST_N. At a load between two frames every input of that AND that
+moves, moves the same way (the new select and the old select's complement rise, the old select
+and the new select's complement fall, and the key stays 1010), so a load changes each select
+once at most, whatever bits differ between the old and the new frame. The first controller stored the frame in a mode register and decoded that at the
 pins, so a load from 0xA5 to 0xA0 could pulse FORCE on its way through 0xA4 (0xA1 to 0xA2 could
 pulse SEL_VOUT, 0xA3 to 0xA4 SEL_VBG or SEL_PTAT) whenever the register's bits switched in an
 unlucky order. RST_N clears every flop and also gates TDO and the selects, so all five pins are
 low while RST_N is low, even where no edge has cleared the flops yet.
 
-Note that the select flops carry no key. The stored frame needed its key to select, so a
-register that woke up at random with RST_N high selected a test mode in 4 of 256 states. Four
-select flops that wake up at random select one in 15 of 16. RST_N held low while DVDD ramps, as
-the datasheet asks, clears them, and the mux's exclusivity in the AVDD domain is unchanged.
+The key flops and the one-hot gate keep the protection of the stored frame. Select flops alone
+that wake up at random with RST_N high would select a test mode in 15 of 16 states, and FORCE in
+half of them. With the key and the other selects in each pin's gate, 4 of the 256 states of the
+eight flops set a pin, as 4 of 256 states of the stored frame did, and never two at once. The
+RTL run counts this on a copy of the controller without a clock, whose key and select flops are
+set to each of the 256 states in turn with RST_N high (``power-up: 4 of 256`` in the log). The
+controller without the key gate gave 64, and SEL_VBG without the other selects in its gate 11.
 
 ``make logic-bench`` runs the self-checking testbench (logic/misabref_tac_tb.sv) twice, on the
 RTL and on a netlist in generic gates that Yosys makes from it (logic/misabref_tac_gates.ys).
@@ -396,7 +402,7 @@ flop starts unknown. An output that depends on an uncleared flop under reset is 
      - reset_unknown_outputs
      - Select changes outside a load or twice after one
    * - RTL
-     - 327616
+     - 327696
      - 0
      - 0
      - 0
@@ -525,11 +531,11 @@ check on the database, fill included. These settings mattered:
      - Slow library (1.08 V, 125 C)
      - Fast library (1.32 V, -40 C)
    * - Setup slack (ns)
-     - 18.926 (flow_setup)
-     - 19.433 (flow_setup_fast)
+     - 18.880 (flow_setup)
+     - 19.412 (flow_setup_fast)
    * - Hold slack (ns)
-     - 0.390 (flow_hold_slow)
-     - 0.135 (flow_hold)
+     - 0.398 (flow_hold_slow)
+     - 0.138 (flow_hold)
 
 Routing left 0 violations (``make flow``, routed layout). The worst setup path runs from RST_N
 through its gate to TDO or a select pin, and the worst hold path from a select flop back to its
@@ -700,10 +706,16 @@ Pre-increment on an array element in Icarus
    ("unresolved functor reference"). The count is now written as an assignment.
 
 Core too narrow for the power grid
-   With the select flops in place of the mode register, the controller has 12 flops instead of
-   16, and a core sized at 35 percent utilization came out 51.4 um wide. The flow stopped at the
-   power grid (PDN-0185, TopMetal1 straps need more width). The floorplan is now fixed at a
-   94 um die, the size it had before.
+   With four select flops in place of the mode register, and before the key flops were added,
+   the controller had 12 flops instead of 16, and a core sized at 35 percent utilization came
+   out 51.4 um wide. The flow stopped at the power grid (PDN-0185, TopMetal1 straps need more
+   width). The floorplan is now fixed at a 94 um die, the size it had before.
+
+Random power-up selecting a test mode
+   The select flops first carried no key, so a controller that woke up at random with RST_N high
+   selected a test mode in 15 of 16 states instead of the 4 of 256 that review case DR-5 asks
+   for. Four key flops, loaded with the frame's key field, and the other selects' complements now
+   gate each pin (see Test-access controller).
 
 Cold transients at the slow corner
    At slow with the 1 ms ramp the first cut stopped near AVDD = 0.69 V ("timestep too small").

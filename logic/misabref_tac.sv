@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 // Serial test-access controller of misabref. The tester shifts an 8-bit frame in on TDI at
-// rising TCK, MSB first, and a rising TCK with TLD high loads the four select flops from a
-// decode of the whole frame instead of shifting. Each select pin comes from its own flop, so a
-// load that changes several bits of the frame cannot pulse a select on its way. RST_N clears
-// every flop asynchronously and also gates every output, so the pins are low while it is low,
-// even before the flops have cleared.
+// rising TCK, MSB first, and a rising TCK with TLD high loads four select flops from a decode
+// of the whole frame, and four key flops from its key field, instead of shifting. A pin is its
+// select flop gated by the stored key, by the other selects being clear and by RST_N, so a load
+// between frames changes each pin at most once, and flops that wake up at random set a pin in
+// only 4 of their 256 states. RST_N clears every flop asynchronously.
 module misabref_tac (
     input  logic tck,
     input  logic tdi,
@@ -28,6 +28,8 @@ module misabref_tac (
   logic       unlocked;
   logic [3:0] decoded;
   logic [3:0] selects;
+  logic [3:0] key;
+  logic       granted;
 
   // shift, held during a load
   always_ff @(posedge tck or negedge rst_n) begin
@@ -46,18 +48,27 @@ module misabref_tac (
                                     shift[2:0] == MODE_OBSERVE_VOUT,
                                     shift[2:0] == MODE_FORCE};
 
-  // selects, loaded
+  // selects and key, loaded
   always_ff @(posedge tck or negedge rst_n) begin
     if (!rst_n) begin
       selects <= 4'b0000;
+      key     <= 4'b0000;
     end else if (tld) begin
       selects <= decoded;
+      key     <= shift[7:4];
     end
   end
 
-  // The RST_N gate keeps the pins low even where the flops have not cleared, as in a simulation
-  // that starts with RST_N low and gives the flops no edge.
+  // Each pin is an AND of flop outputs that all move the same way at a load between frames
+  // (the new select and the old one's complement rise together, the old select and the new
+  // one's complement fall together, and the key does not move), so no pin can pulse. The RST_N
+  // term keeps the pins low even where the flops have not cleared, as in a simulation that
+  // starts with RST_N low and gives the flops no edge.
+  assign granted  = rst_n && (key == KEY);
+  assign sel_vbg   = granted && selects[3] && !selects[2] && !selects[1] && !selects[0];
+  assign sel_ptat  = granted && !selects[3] && selects[2] && !selects[1] && !selects[0];
+  assign sel_vout  = granted && !selects[3] && !selects[2] && selects[1] && !selects[0];
+  assign sel_force = granted && !selects[3] && !selects[2] && !selects[1] && selects[0];
   assign tdo = rst_n && shift[7];
-  assign {sel_vbg, sel_ptat, sel_vout, sel_force} = {4{rst_n}} & selects;
 
 endmodule

@@ -86,14 +86,16 @@ module misabref_tac_tb;
     end
   endtask
 
-  // power-up contents of the RTL's flops, {shift, selects}; the last unit keeps X
+  // power-up contents of the RTL's flops, {shift, key, selects}; the last unit keeps X
 `ifndef TAC_GATES
-  function automatic logic [11:0] powerup_contents(int unit_index);
+  function automatic logic [15:0] powerup_contents(int unit_index);
     integer local_seed;
     logic [7:0] shift_value;
+    logic [3:0] key_value;
     logic [3:0] select_value;
     local_seed = 500 + 7 * unit_index;
     shift_value = $random(local_seed);
+    key_value = $random(local_seed);
     select_value = $random(local_seed);
     case (unit_index)
       0: select_value = 4'b1000;
@@ -103,8 +105,11 @@ module misabref_tac_tb;
       4: select_value = 4'b1111;
       default: ;
     endcase
-    if (unit_index < 5) shift_value[7] = 1'b1;
-    return {shift_value, select_value};
+    if (unit_index < 5) begin
+      shift_value[7] = 1'b1;
+      key_value = 4'b1010;
+    end
+    return {shift_value, key_value, select_value};
   endfunction
 `endif
 
@@ -125,9 +130,10 @@ module misabref_tac_tb;
     // presets; a procedural write into the design's flops, as $deposit would make
     if (u < UNITS - 1) begin : preset
       initial begin
-        logic [11:0] contents;
+        logic [15:0] contents;
         contents = powerup_contents(u);
-        dut.shift = contents[11:4];
+        dut.shift = contents[15:8];
+        dut.key = contents[7:4];
         dut.selects = contents[3:0];
       end
     end
@@ -309,6 +315,38 @@ module misabref_tac_tb;
 
   int select_frames = 0;
 
+`ifndef TAC_GATES
+  // Flops that wake up at random with RST_N high: every state of the key and select flops of a
+  // unit that has no clock, counted where a pin is set. The register table allows 4 of 256.
+  int select_states = 0;
+  logic powerup_tdo;
+  logic [3:0] powerup_selects;
+  misabref_tac powerup_dut (
+      .tck      (1'b0),
+      .tdi      (1'b0),
+      .tld      (1'b0),
+      .rst_n    (1'b1),
+      .tdo      (powerup_tdo),
+      .sel_vbg  (powerup_selects[3]),
+      .sel_ptat (powerup_selects[2]),
+      .sel_vout (powerup_selects[1]),
+      .sel_force(powerup_selects[0])
+  );
+
+  task automatic count_powerup_states();
+    for (int state = 0; state < 256; state++) begin
+      powerup_dut.key = state[7:4];
+      powerup_dut.selects = state[3:0];
+      #1;
+      if ($isunknown(powerup_selects)) failures++;
+      else if (powerup_selects != 4'b0000) select_states++;
+      if ($countones(powerup_selects) > 1) failures++;
+    end
+    $display("power-up: %0d of 256 key and select states set a select", select_states);
+    if (select_states != 4) failures++;
+  endtask
+`endif
+
   initial begin
 `ifdef TAC_GATES
     $display("netlist run: generic gates, flops with random clock-to-Q, no presets");
@@ -455,6 +493,9 @@ module misabref_tac_tb;
     end
     $display("decode: %0d of 256 frames set a select", select_frames);
     if (select_frames != 4) failures++;
+`ifndef TAC_GATES
+    count_powerup_states();
+`endif
 
     reset_pulse(30, 1);
     repeat (2) @(posedge tck);

@@ -31,7 +31,7 @@ misabref_tac <-- TCK TDI TLD RST_N, --> TDO
 | bg_trim | ip/bg_trim.spice | 5-bit rppd ladder with NMOS bypass switches; a high bit removes its segment, so VOUT falls as the code rises |
 | ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled cascoded flipped-voltage followers, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 1 pF and 1 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.45 pF; PMOS force pair on only in force mode |
 | test_mux | ip/test_mux.spice | DVDD-to-AVDD select shifters that hold every switch open without DVDD, fixed observe priority, break-before-make force path fed forward, T-switches; bufin holds on 8 pF while VBG is observed, behind a switch that opens in force mode |
-| misabref_tac | logic/misabref_tac.sv | Serial test-access controller on DVDD: an 8-bit shift register and four select flops, loaded at the load edge from a decode of the frame (key 1010, bit 3 low); RST_N clears every flop and holds every output low |
+| misabref_tac | logic/misabref_tac.sv | Serial test-access controller on DVDD: an 8-bit shift register, four select flops loaded at the load edge from a decode of the frame (key 1010, bit 3 low) and four flops holding the loaded key; a pin needs its flop, the key and the other selects clear; RST_N clears every flop and holds every output low |
 | misabref | ip/misabref.spice | Top level with estimated loads on the wiring between blocks |
 
 ## Pins
@@ -48,11 +48,12 @@ misabref_tac <-- TCK TDI TLD RST_N, --> TDO
 | TDO | output | DVDD CMOS | last bit of the shift register, low while RST_N is low |
 
 The tester shifts an 8-bit frame in on TDI at rising TCK, MSB first, and a rising TCK with TLD
-high loads the four select flops from a decode of the frame instead of shifting. Only the
-frames 0xA1 to 0xA4 set a select, and each select pin is driven by its own flop, so it
-changes only at a load edge, once at most, whatever bits differ between two frames. RST_N
-clears every flop and holds TDO and the selects low while it is low. The flops wake up at
-random, so RST_N must be low while DVDD ramps.
+high loads the four select flops from a decode of the frame, and four key flops from its key
+field, instead of shifting. Only the frames 0xA1 to 0xA4 set a select. Each select pin is its
+own flop gated by the stored key and by the other selects being clear, so it changes only at a
+load edge, once at most, whatever bits differ between two frames, and flops that wake up at
+random set a pin in 4 of their 256 states. RST_N clears every flop and holds TDO and the
+selects low while it is low, so it must be low while DVDD ramps.
 
 | Bits | Field | Values |
 |---|---|---|
@@ -136,10 +137,10 @@ testbench's two runs, on the RTL and on a gate netlist with random flop delays.
 | logic_bench (failed checks, select pulses included) | 0 max | 0 | RTL and gate netlist in Icarus | logic |
 | logic_reset (outputs not low while RST_N is low) | 0 max | 0 | RTL and gate netlist in Icarus | logic |
 | flow_routing (violations after detailed routing) | 0 max | 0 | routed layout | flow |
-| flow_setup (ns, slow library, 5 percent derate) | 0 min | 18.93 | routed layout | flow |
-| flow_hold_slow (ns, slow library, 5 percent derate, own) | 0 min | 0.390 | routed layout | flow |
-| flow_setup_fast (ns, fast library, 5 percent derate, own) | 0 min | 19.43 | routed layout | flow |
-| flow_hold (ns, fast library, 5 percent derate) | 0 min | 0.135 | routed layout | flow |
+| flow_setup (ns, slow library, 5 percent derate) | 0 min | 18.88 | routed layout | flow |
+| flow_hold_slow (ns, slow library, 5 percent derate, own) | 0 min | 0.398 | routed layout | flow |
+| flow_setup_fast (ns, fast library, 5 percent derate, own) | 0 min | 19.41 | routed layout | flow |
+| flow_hold (ns, fast library, 5 percent derate) | 0 min | 0.138 | routed layout | flow |
 
 Four planted faults are caught, as they must be. A Miller capacitor typed ten times too small
 makes bg_loop_pm fail. bg_core's bias mirror for the buffer typed with the length of its

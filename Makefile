@@ -37,7 +37,8 @@ build/logic/misabref_tac.vvp: logic/misabref_tac.sv
 
 # tester frames of the benches that change mode, generated and committed
 frames:
-	$(PYTHON) tools/tac_frames.py 60u:vbg 165u:normal 175u:force 200u:normal > benches/mux_frames.inc
+	$(PYTHON) tools/tac_frames.py 60u:vbg 165u:normal 270u:vout 290u:normal 300u:force 340u:normal \
+	  440u:force 465u:normal > benches/mux_frames.inc
 	$(PYTHON) tools/tac_frames.py 30u:force > benches/slew_frames.inc
 	$(PYTHON) tools/tac_frames.py 345u:force > benches/cm_range_frames.inc
 

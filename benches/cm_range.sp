@@ -50,11 +50,11 @@ XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 * to 0.4 V at 10 mV/us, then the force ramp. A DC sweep's first point needs ngspice's transient
 * operating point, which stops on a timestep error in Q1 in DC mode. Steps are held to 20 ns,
 * because longer ones stop the same way while the extracted buffer slews.
-save v(window_in) v(window_out) v(vbgf) v(vout) v(atest)
+save v(window_in) v(window_out) v(vbgf) v(vout) v(atest) v(xdut.xbuf.tap)
 tran 500n 560u 0 20n uic
 
 * samples 0.5 us (5 mV) apart, in a plot of their own that holds every vector below
-linearize v(window_in) v(window_out) v(vbgf) v(vout) v(atest)
+linearize v(window_in) v(window_out) v(vbgf) v(vout) v(atest) v(xdut.xbuf.tap)
 meas tran v0 avg v(vbgf) from=55u to=60u
 meas tran atest_start find v(atest) at=361u
 meas tran atest_end find v(atest) at=560u
@@ -84,10 +84,16 @@ if 1000*(window_high_v - v0) < window_margin_mv
   let window_margin_mv = 1000*(window_high_v - v0)
 end
 
+* force mode entered: VOUT against v(out)/v(tap) of the buffer times ATEST at 0.8 V
+meas tran vout_entry find v(vout) at=359.5u
+meas tran tap_entry find v(xdut.xbuf.tap) at=359.5u
+meas tran atest_entry find v(atest) at=359.5u
+let force_entry_error_mv = 1000*abs(vout_entry - vout_entry/tap_entry*atest_entry)
+
 * force mode from 0.8 to 1.6 V against the normal-mode gain
 let ramp = (time ge 361u)
 let force_error_mv = 1000*vecmax(abs(v(vout) - gain_dc*v(atest))*ramp)
 
-print v0 gain_v0 gain_dc window_low_v window_high_v window_margin_mv atest_start atest_end force_error_mv
+print v0 gain_v0 gain_dc window_low_v window_high_v window_margin_mv force_entry_error_mv atest_start atest_end force_error_mv
 .endc
 .end

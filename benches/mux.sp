@@ -1,4 +1,4 @@
-mux: enter observe VBG with ATEST at 0 V behind 100 pF, then leave force mode with ATEST driven
+mux: observe VBG from ATEST at 0 V, the production test's mode sequence, and a force exit with ATEST driven
 .include ../ip/bg_core.spice
 .include ../ip/bg_erramp.spice
 .include ../ip/bg_startup.spice
@@ -19,48 +19,126 @@ RT2 trim2 0 10k
 RT1 trim1 0 10k
 RT0 trim0 0 10k
 
-* controller out of reset once DVDD is up; frames at 10 MHz load observe VBG at 60 us, normal
-* mode at 165 us, force at 175 us and normal mode again at 200 us
+* controller out of reset once DVDD is up. Frames at 10 MHz load observe VBG at 60 us and normal
+* mode at 165 us, then the production test's steps 3 to 5 (observe VOUT at 270 us, normal at
+* 290 us, force at 300 us, normal at 340 us), then force at 440 us and normal at 465 us.
 VRST rst_src 0 PWL(0 0 17u 0 17.003u {dvdd})
 RRST rst_src rst_n 1k
 .include mux_frames.inc
 
-* tester: 100 pF and a 1 GOhm meter at ATEST, left at 0 V; from 170 us its source drives
-* ATEST through 1 kOhm, preset to 1.05 V, then 0.8 V from 180 us, still driven when force ends
+* tester: 100 pF and a 1 GOhm meter on ATEST, and a source behind 1 kOhm that can be switched off
 CTEST atest 0 100p
 RMETER atest 0 1G
-VTEST atest_src 0 PWL(0 1.05 180u 1.05 181u 0.8)
-VCONNECT tester_on 0 PWL(0 0 170u 0 170.01u 1)
 STEST atest_src atest_drv tester_on 0 tester_switch
 .model tester_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 RTEST atest_drv atest 1k
+
+* The source is off until 250 us, so ATEST meets observe VBG at 0 V. In normal mode it presets
+* 1.10 V and is switched off for observe VOUT. Back in normal mode it drives 1.05 V, near bufin,
+* steps through the force range in force mode and returns to 1.05 V before normal mode. In the
+* second force visit it goes to 0.8 V and is still driving there when normal mode is loaded.
+VCONNECT tester_on 0 PWL(0 0 250u 0 250.01u 1 265u 1 265.01u 0 292u 0 292.01u 1)
+VTEST atest_src 0 PWL(0 1.10 280u 1.10 281u 1.05
++ 302u 1.05 303u 0.8 308u 0.8 309u 1.0 314u 1.0 315u 1.2 320u 1.2 321u 1.4 326u 1.4 327u 1.6
++ 332u 1.6 333u 1.05 445u 1.05 446u 0.8)
 
 XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 tck tdi tld rst_n tdo misabref
 CTDO tdo 0 1p
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
-.control
-save v(vout) v(atest) v(xdut.vbg) v(xdut.bufin)
-tran 10n 300u 0 50n uic
+* KLU takes an eighth off the CPU time of this run and moves no figure (experiment)
+.option klu
 
-* observe: VOUT against its level just before the select, until it stays within 1 mV
+.control
+* Steps of up to 200 ns. Between the mode changes 50 ns steps cost a third more CPU time and move
+* no figure (experiment), and around the frames and returns the edges set the steps anyway.
+save v(vout) v(atest) v(xdut.vbg) v(xdut.xbuf.tap)
+tran 10n 570u 0 200n uic
+
+let index = vector(length(time))
+let vout_final_v = v(vout)[length(v(vout)) - 1]
+let vbg_final = v(xdut.vbg)[length(v(xdut.vbg)) - 1]
+
+* Each return is the time from the load until VOUT stays within 1 mV of its reference, with the
+* last crossing interpolated. Every window is 105 us, so a VOUT that never returns reads 105 us
+* and fails the 100 us rows.
+
+* observe VBG entered with ATEST at 0 V behind 100 pF
 meas tran vout_ref find v(vout) at=59.9u
-let outside = (abs(v(vout) - vout_ref) gt 1m)*(time ge 60u)*(time le 165u)
-let observe_recovery_us = (vecmax(time*outside) - 60u)*1e6
-if observe_recovery_us < 0
-  let observe_recovery_us = 0
+let error = abs(v(vout) - vout_ref)
+let outside = (error gt 1m)*(time ge 60u)*(time le 165u)
+let last = vecmax(index*outside)
+let observe_recovery_us = 0
+if last > 0
+  let crossing = time[last]
+  if error[last + 1] le 1m
+    let crossing = time[last] + (error[last] - 1m)/(error[last] - error[last + 1])*(time[last + 1] - time[last])
+  end
+  let observe_recovery_us = (crossing - 60u)*1e6
 end
-meas tran observe_dip_v min v(vout) from=60u to=165u
 meas tran atest_observed_v find v(atest) at=164u
 
-* leaving force: VOUT against its final level, until it stays within 1 mV
-let vout_final_v = v(vout)[length(v(vout)) - 1]
-let outside_exit = (abs(v(vout) - vout_final_v) gt 1m)*(time ge 200u)
-let force_exit_recovery_us = (vecmax(time*outside_exit) - 200u)*1e6
-if force_exit_recovery_us < 0
-  let force_exit_recovery_us = 0
+* back to normal mode from observe VBG
+let error = abs(v(vout) - vout_final_v)
+let outside = (error gt 1m)*(time ge 165u)*(time le 270u)
+let last = vecmax(index*outside)
+let observe_exit_us = 0
+if last > 0
+  let crossing = time[last]
+  if error[last + 1] le 1m
+    let crossing = time[last] + (error[last] - 1m)/(error[last] - error[last + 1])*(time[last + 1] - time[last])
+  end
+  let observe_exit_us = (crossing - 165u)*1e6
 end
-meas tran vout_forced_v find v(vout) at=199u
-print vout_ref observe_dip_v atest_observed_v observe_recovery_us vout_forced_v vout_final_v force_exit_recovery_us
+
+* vbg with the tester driving ATEST at 1.10 V: an observe switch left closed pulls it up
+meas tran vbg_driven find v(xdut.vbg) at=264u
+let vbg_release_mv = 1000*abs(vbg_driven - vbg_final)
+
+* observe VOUT from the 1.10 V preset: the meter reads VOUT
+meas tran atest_vout find v(atest) at=289u
+meas tran vout_observed find v(vout) at=289u
+let observe_vout_error_mv = 1000*abs(atest_vout - vout_observed)
+
+* normal mode with ATEST driven at 1.05 V, where an observe switch left closed pulls VOUT
+meas tran vout_normal find v(vout) at=299u
+let normal_error_mv = 1000*abs(vout_normal - vout_final_v)
+print vout_ref observe_recovery_us atest_observed_v observe_exit_us vbg_release_mv observe_vout_error_mv normal_error_mv
+
+* force mode: VOUT at the pin against the divider's gain times ATEST at each step
+foreach sample 307u 313u 319u 325u 331u
+  meas tran vout_step find v(vout) at=$sample
+  meas tran tap_step find v(xdut.xbuf.tap) at=$sample
+  meas tran atest_step find v(atest) at=$sample
+  let force_error_mv = 1000*abs(vout_step - vout_step/tap_step*atest_step)
+  print atest_step force_error_mv
+end
+
+* normal mode after force, ATEST set back to 1.05 V before the load
+meas tran vout_normal find v(vout) at=439u
+let normal_error_mv = 1000*abs(vout_normal - vout_final_v)
+print normal_error_mv
+
+* force again, ATEST at 0.8 V and still driven when normal mode is loaded at 465 us
+meas tran vout_step find v(vout) at=464u
+meas tran tap_step find v(xdut.xbuf.tap) at=464u
+meas tran atest_step find v(atest) at=464u
+let force_error_mv = 1000*abs(vout_step - vout_step/tap_step*atest_step)
+print atest_step force_error_mv
+
+let error = abs(v(vout) - vout_final_v)
+let outside = (error gt 1m)*(time ge 465u)
+let last = vecmax(index*outside)
+let force_exit_recovery_us = 0
+if last > 0
+  let crossing = time[last]
+  if last < length(time) - 1
+    if error[last + 1] le 1m
+      let crossing = time[last] + (error[last] - 1m)/(error[last] - error[last + 1])*(time[last + 1] - time[last])
+    end
+  end
+  let force_exit_recovery_us = (crossing - 465u)*1e6
+end
+print force_exit_recovery_us vout_final_v
 .endc
 .end

@@ -34,12 +34,17 @@ CTDO tdo 0 1p
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
 .control
-save v(vout) v(atest)
+save v(vout) v(atest) v(xdut.xbuf.tap)
 tran 1n 48u 0 5n uic
 
 meas tran vout_low find v(vout) at=39.9u
 meas tran vout_high find v(vout) at=43.9u
 meas tran vout_back find v(vout) at=47.9u
+
+* force mode before the step: VOUT against v(out)/v(tap) of the buffer times ATEST
+meas tran tap_low find v(xdut.xbuf.tap) at=39.9u
+meas tran atest_low find v(atest) at=39.9u
+let force_error_mv = 1000*abs(vout_low - vout_low/tap_low*atest_low)
 
 * 10 to 90 percent of each edge
 let rise_10 = vout_low + 0.1*(vout_high - vout_low)
@@ -56,6 +61,6 @@ let slew_v_per_us = slew_rise_v_per_us
 if slew_fall_v_per_us < slew_v_per_us
   let slew_v_per_us = slew_fall_v_per_us
 end
-print vout_low vout_high vout_back slew_rise_v_per_us slew_fall_v_per_us slew_v_per_us
+print vout_low vout_high vout_back force_error_mv slew_rise_v_per_us slew_fall_v_per_us slew_v_per_us
 .endc
 .end

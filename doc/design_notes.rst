@@ -123,7 +123,8 @@ Simulator practice
   nominal temperature. tc_trim sets ``option temp`` before each transient instead.
 * A result is the last point of a transient or an operating point whose printed level shows
   the right state. Every bench prints the levels that rows bg_level, loop_level, force_level,
-  tc_level, trim_level, psrr_level, noise_level and mux_level judge.
+  tc_level, trim_level, psrr_level, noise_level and mux_level judge. The benches that change
+  mode through the controller also print a level for every mode they enter (see Mux testbench).
 
 Python model
 ------------
@@ -420,6 +421,166 @@ the level shifters. At slow the core's rejection at 10 kHz falls from 66.0 to 62
 partial cancellation between the core and the buffer that gave 84.8 dB at VOUT is lost. The
 row's limit is 45 dB.
 
+Mux testbench
+-------------
+
+The mux testbench (benches/mux.sp) loads eight frames through the controller's RTL and judges a
+level in every mode it enters, because a time or an error alone reads zero when the controller
+never leaves normal mode. It runs the review's two hard cases, DR-8 and DR-9, and between them
+the production test's steps 3 to 5 with the tester's source and meter set as the datasheet
+sets them. The tester is 100 pF and a 1 GOhm meter on ATEST, with a source behind 1 kOhm that
+can be switched off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 13 40 38
+
+   * - Load (us)
+     - Mode
+     - Tester
+     - Rows
+   * - 60
+     - observe VBG
+     - Source off since power-up, ATEST at 0 V (DR-8).
+     - mux_observe_recovery, mux_observe_vbg_level
+   * - 165
+     - normal
+     - Source on at 1.10 V from 250 to 265 us.
+     - mux_observe_exit, mux_vbg_release
+   * - 270
+     - observe VOUT
+     - Source off, ATEST preset at 1.10 V.
+     - mux_observe_vout
+   * - 290
+     - normal
+     - Source on at 1.05 V from 292 us.
+     - mux_normal_level
+   * - 300
+     - force
+     - 1.05 V, then 0.8, 1.0, 1.2, 1.4 and 1.6 V for 6 us each from 302 us, then 1.05 V.
+     - mux_force_level at each step
+   * - 340
+     - normal
+     - 1.05 V.
+     - mux_normal_level
+   * - 440
+     - force
+     - 1.05 V, then 0.8 V from 445 us (DR-9).
+     - mux_force_level
+   * - 465
+     - normal
+     - Still driving 0.8 V.
+     - mux_force_exit, mux_level
+
+A level is read at the end of its mode, before the next change of the tester or the mode. A return is the time from the load until VOUT
+stays within 1 mV of its reference, with the last crossing interpolated between time points. The
+reference is VOUT before the select for observe VBG, and the run's final VOUT for both returns to
+normal mode. Each timed window is 105 us, so a VOUT that never comes back reads 105 us and fails
+its 100 us row. The force level is VOUT against v(out)/v(tap) of the buffer times ATEST, as in
+buffer_force. That ratio reads 1.15384 to 1.15386 at every step and corner, 1 + 4/26 to within
+2e-5, so the extracted divider holds the ratio of its equal units.
+
+Normal mode after a test mode is shown while the tester drives ATEST. After observe VOUT, a switch
+left closed would pull VOUT toward the 1.05 V source. After observe VBG the hold keeps VOUT still
+in either mode, so mux_vbg_release reads vbg instead, with the source at 1.10 V. After force, a
+VOUT still forced from 1.05 V would sit 11 to 22 mV above the normal level.
+
+Figures from ``signoff sim signoff/misabref.toml mux --samples 0`` at each corner, ref_buffer
+extracted and every other block from its schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - mux_observe_recovery (us)
+     - 100 max
+     - 0
+     - 0
+     - 0
+   * - mux_observe_vbg_level (V)
+     - 1.0 to 1.1
+     - 1.0413
+     - 1.0443
+     - 1.0347
+   * - mux_observe_exit (us)
+     - 100 max
+     - 0
+     - 0
+     - 0
+   * - mux_vbg_release (mV)
+     - 1 max
+     - 0.0031
+     - 0.0013
+     - 0.0005
+   * - mux_observe_vout (mV)
+     - 1 max
+     - 0.011
+     - 0.011
+     - 0.013
+   * - mux_normal_level (mV, worse of two)
+     - 1 max
+     - 0.0092
+     - 0.0074
+     - 0.0012
+   * - mux_force_level (mV, worst of six)
+     - 10 max
+     - 2.62
+     - 3.44
+     - 4.45
+   * - mux_force_exit (us)
+     - 100 max
+     - 8.23
+     - 10.86
+     - 6.01
+   * - mux_level (V)
+     - 1.164 to 1.236
+     - 1.1968
+     - 1.2002
+     - 1.1896
+
+slew and cm_range print the same force level before their step and their ramp, 0.8 V at ATEST.
+slew_force_level reads 0.53 mV at slow (0.61 mV at typical and 4.45 mV at fast, not judged,
+because the bench runs at slow alone in the sign-off run), and cm_range_force_level 0.60, 0.55
+and 4.44 mV at typical, slow and fast (signoff sim).
+
+Copies of the decks with one change each (experiments, typical, ``signoff sim`` on a copied
+configuration) show that the rows catch a controller that does not change mode:
+
+* RST_N held low for the whole run. The mux testbench as it was before this release met all its
+  rows (0 us, 0 us and 1.1968 V). Now mux_observe_vbg_level reads 55 uV, mux_observe_vout
+  97.0 mV and mux_force_level up to 649 mV. cm_range_force_level reads 273.7 mV (force_tracking
+  641.6 mV), and slew at slow finds no step, so the run is void.
+* The normal-mode loads at 165 and 340 us left out. mux_vbg_release reads 49.8 mV and
+  mux_normal_level 14.2 mV.
+* The normal-mode loads at 290 and 465 us left out. VOUT is 26.9 mV low at 299 us, pulled
+  through the observe VOUT switch, and the run ends forced at 0.924 V, so mux_level,
+  mux_observe_exit (105 us) and mux_normal_level fail. mux_force_exit reads 0 us there, because
+  its reference is then the forced level, and mux_level carries that case.
+
+The bench took 41.6 s of CPU time in its earlier form, with four frames in 300 us, and takes
+42.4 s now (``/usr/bin/time`` around ``signoff sim`` at typical with ``--samples 0``, the two
+run one after the other). It simulates 570 us and loads eight frames. A frame with its mode
+change costs 2.6 to 5.9 s, about 470 to 1050 time points for the 3 ns edges of 0.9 us and the
+mode change, so the frames take two thirds of the run. Two settings pay for the rest, and
+neither moves a figure (experiments on the deck with the one setting changed):
+
+* Steps of up to 200 ns instead of 50 ns took 47.2 s against 64.8 s at typical on a loaded
+  machine. mux_force_exit read 8.249 against 8.252 us at typical, 10.911 against 10.910 us at
+  slow and 6.016 against 6.022 us at fast, and every level agreed to 1 uV. 100 ns gave the same
+  figures in 54.4 s.
+* KLU instead of the default solver took 43.0 s against 49.4 s with the same figures.
+
+Three waits are shorter than the production test's 100 us: observe VOUT is read after 19 us,
+each force step 4 us after its ramp, and normal mode 9 us after the load from observe VOUT. A
+copy with every wait at 100 us (experiment, typical and fast) moved no level by more than
+about 10 uV and mux_force_exit by less than 0.01 us. The wait after the production test's return from force
+stays at 100 us. After 20 us mux_normal_level read 0.073 mV at typical and 0.033 mV at fast,
+against 0.001 and 0.0002 mV after 100 us.
+
 Corner crossings
 ----------------
 
@@ -567,6 +728,22 @@ False tc point at 95 C
 
 Slope after trim
    See Core voltage and trim ratio above: 38.7 ppm/C at typical before, 15.8 after (tc_trim).
+
+Mode entry not judged in the mux testbench
+   mux_observe_recovery and mux_force_exit read 0 us, a pass, when the controller never left
+   normal mode, and the levels printed beside them were judged by no row. The force-exit window
+   also ran exactly 100 us to the end of the run, against the run's last point, so a VOUT still
+   moving at the end read just under 100 us and passed. The bench now judges a level in every
+   mode it enters, and each timed window is 105 us (see Mux testbench). slew and cm_range judge
+   their force level as well.
+
+Production test fighting VOUT
+   Step 5 of the first procedure drove ATEST at 1.05 V while observe VOUT was still loaded, and
+   then loaded 0xA4 from 0xA3, which changes three mode bits at once. With the return to normal
+   left out of the mux testbench (experiment, typical), the source pulled VOUT 26.9 mV low
+   through the observe switch. The procedure now goes through 0xA0 between test modes, switches
+   the source off in observe modes and presets it before every load, and the mux testbench runs
+   its steps 3 to 5.
 
 Observe recovery of 102.8 us
    Observing VBG pulled vbg down through the tester's 100 pF, and the buffer followed it from

@@ -86,7 +86,8 @@ committed netlists, the same as CI runs. Every block is simulated from its schem
 ip/ except ref_buffer, which is simulated from its extracted layout, and the controller is its
 RTL in Icarus or its reset view (see Open items). Slow is ss with wcs passives at -40 C and 3.0 V, fast is
 ff with bcs passives at 125 C and 3.6 V. Rows marked "own" are the project's rows from the
-design review.
+design review. The slew, cm_range and mux rows come from `signoff sim` of their benches at each
+corner with `--samples 0` on the same netlists.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -95,6 +96,7 @@ design review.
 | supply_current (uA, typical only) | 80 max | 66.9 | 48.3 | 96.8 | kick |
 | kick_drift (mV over 9.5 us before the kicks, own) | 0.1 max | 0.000 | 0.013 | 0.003 | kick |
 | slew_rate (V/us, 10 to 90 percent, slow only) | 10 min | | 14.2 | | slew |
+| slew_force_level (mV, VOUT against the divider's gain times ATEST before the step, slow only, own) | 10 max | | 0.53 | | slew |
 | buffer_pm (deg, 25 and 27 pF) | 60 min | 73.4 | 75.3 | 70.0 | buffer_loop |
 | buffer_pm_force (deg, inputs 0.8, 1.2, 1.6 V, own) | 60 min | 75.0 | 75.9 | 72.2 | buffer_force |
 | buffer_gain (dB, stretch) | 75 min | 48.5 | 48.1 | 48.6 | buffer_loop |
@@ -107,8 +109,15 @@ design review.
 | noise (uVrms, 10 Hz to 1 MHz, typical only) | 300 max | 204 | | | noise |
 | buffer_window (mV from V0, own) | 100 min | 141.6 | 114.9 | 149.9 | cm_range |
 | force_tracking (mV, own) | 10 max | 5.0 | 4.9 | 7.8 | cm_range |
-| mux_observe_recovery (us, own) | 100 max | 0 | 0 | 0 | mux |
-| mux_force_exit (us, own) | 100 max | 8.2 | 10.9 | 6.0 | mux |
+| cm_range_force_level (mV, VOUT against the divider's gain times ATEST at 0.8 V, own) | 10 max | 0.60 | 0.55 | 4.44 | cm_range |
+| mux_observe_recovery (us, observe VBG entered from 0 V behind 100 pF, own) | 100 max | 0 | 0 | 0 | mux |
+| mux_observe_vbg_level (V, ATEST in observe VBG, own) | 1.0 to 1.1 | 1.0413 | 1.0443 | 1.0347 | mux |
+| mux_observe_exit (us, observe VBG to normal, own) | 100 max | 0 | 0 | 0 | mux |
+| mux_vbg_release (mV, vbg with ATEST driven after observe VBG, own) | 1 max | 0.003 | 0.001 | 0.0005 | mux |
+| mux_observe_vout (mV, ATEST against VOUT in observe VOUT, own) | 1 max | 0.011 | 0.011 | 0.013 | mux |
+| mux_normal_level (mV, VOUT in normal mode with ATEST driven, own) | 1 max | 0.009 | 0.007 | 0.001 | mux |
+| mux_force_level (mV, VOUT against the divider's gain times ATEST, 0.8 to 1.6 V, own) | 10 max | 2.62 | 3.44 | 4.45 | mux |
+| mux_force_exit (us, force left with ATEST driven at 0.8 V, own) | 100 max | 8.2 | 10.9 | 6.0 | mux |
 
 The mismatch rows use 30 samples with fixed seeds at the typical corner, judged at mean plus
 and minus three sigma.

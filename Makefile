@@ -7,7 +7,9 @@ PYTHON ?= python3
 
 all: kick
 
-kick:
+# the kick bench simulates the drawn buffer's extraction and the controller's RTL, so both are
+# built first
+kick: layout logic
 	signoff sim signoff/misabref.toml kick --corner typical
 
 netlists:

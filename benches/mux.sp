@@ -46,9 +46,6 @@ XDUT avdd 0 dvdd vout atest trim0 trim1 trim2 trim3 trim4 tck tdi tld rst_n tdo 
 CTDO tdo 0 1p
 XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 
-* KLU takes an eighth off the CPU time of this run and moves no figure (experiment)
-.option klu
-
 .control
 * Steps of up to 200 ns. Between the mode changes 50 ns steps cost a third more CPU time and move
 * no figure (experiment), and around the frames and returns the edges set the steps anyway.

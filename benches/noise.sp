@@ -1,4 +1,6 @@
 noise: output noise of the macro from 10 Hz to 1 MHz
+* KLU breaks .noise, so this deck goes back to the default solver
+.option sparse
 * supplies through 10 ohm into 1 uF, so that the transient operating point sees a 10 us ramp
 VAVDD avdd_src 0 DC {vdd} AC 1
 RAVDD avdd_src avdd 10

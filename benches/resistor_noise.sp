@@ -1,4 +1,6 @@
 resistor_noise: white noise of a lone rppd and a lone rhigh against 4kTR
+* KLU breaks .noise, so this deck goes back to the default solver
+.option sparse
 * 1 uA through each, to read its value
 IRPPD 0 rppd_node DC 1u AC 1
 XRPPD rppd_node 0 0 rppd w=1u l=40u

@@ -8,9 +8,6 @@ tc_trim: one-point trim at 27 C for 1.200 V at VOUT, then -40 to 125 C
 .include ../ip/misabref.spice
 .include misabref_tac_reset.inc
 
-* KLU factors this matrix several times faster than ngspice's default solver, at the same figures
-.option klu
-
 VAVDD avdd_src 0 PWL(0 0 10u {vdd})
 RAVDD avdd_src avdd 1
 VDVDD dvdd_src 0 PWL(0 0 10u 0 12u {dvdd})

@@ -112,6 +112,8 @@ wrdata loop.txt loop_re loop_im beta_re beta_im
 BUFFER_NOISE_DECK = """model buffer noise: ref_buffer alone into 25 pF, noiseless bias and input
 .include {header}
 .include {netlist}
+* KLU breaks .noise, so this deck goes back to the default solver
+.option sparse
 {supply}VINP inp 0 DC {vinp:.6g} AC 1
 XBUF avdd 0 inp out out ibias 0 ref_buffer
 XCDEC out 0 cap_cmim w={decoupling} l={decoupling}
@@ -133,6 +135,8 @@ wrdata noise_buffer.txt onoise_spectrum inoise_spectrum
 CORE_NOISE_DECK = """model core noise: core, amplifier, start-up, trim and mux, noise at the buffer input
 .include {header}
 .include {netlist}
+* KLU breaks .noise, so this deck goes back to the default solver
+.option sparse
 VAVDD avdd_src 0 DC {{vdd}} AC 1
 RAVDD avdd_src avdd 10
 CAVDD avdd 0 1u

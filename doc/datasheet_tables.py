@@ -43,10 +43,12 @@ def read_config(path):
     if not corners:
         raise DataError(f"{path}: no [[corner]] in the configuration or its include")
     cells = config.get("library", {}).get("cells", [])
+    no_corners = {bench["name"] for bench in config.get("bench", []) if "no_corners" in bench}
     return {
         "path": path,
         "corners": corners,
         "cells": cells,
+        "no_corners": no_corners,
         "spec_rows": included.get("spec", []),
         "own_rows": config.get("spec", []),
     }
@@ -233,9 +235,18 @@ class Run:
                 if not schematic:
                     raise DataError(f"{self.folder}/report.json: no note names the schematic cells")
                 self.extracted = [cell for cell in self.config["cells"] if cell not in schematic]
-            if self.extracted:
-                return f"schematic, {', '.join(self.extracted)} extracted"
+            held = self.cells_in(bench, self.extracted) if bench else self.extracted
+            if held:
+                return f"schematic, {', '.join(held)} extracted"
         return ", ".join(NETLIST_WORDS[word] for word in words)
+
+    def cells_in(self, bench, cells):
+        """Those of cells whose subcircuit a run of the bench holds, from its cells.spice."""
+        decks = sorted((self.folder / "spec" / bench).glob("*/cells.spice"))
+        if not decks:
+            raise DataError(f"{self.folder}/spec/{bench}: no run holds a cells.spice")
+        text = "\n".join(deck.read_text(errors="replace").lower() for deck in decks)
+        return [cell for cell in cells if re.search(rf"^\.subckt\s+{re.escape(cell.lower())}\s", text, re.M)]
 
     def row_status(self, row):
         about = row.get("about")
@@ -291,7 +302,7 @@ def corner_cells(run, row):
 def corner_table(run, rows):
     lines = []
     for row in rows:
-        if "samples" in row:
+        if "samples" in row or row["figure"].split(".")[0] in run.config["no_corners"]:
             continue
         status = run.row_status(row)
         if unmeasured(run, row):
@@ -363,6 +374,22 @@ def list_table(header, lines, widths):
     return text
 
 
+def command_table(run, rows):
+    """Rows of benches that have no analog corner, each with its one figure."""
+    lines = []
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        if bench not in run.config["no_corners"]:
+            continue
+        entries = run.values.get(row["name"], [])
+        if not entries:
+            raise DataError(f"{run.folder}/spec/values.csv: no value of row {row['name']}")
+        chosen = worst([entry[1] for entry in entries], row.get("min"), row.get("max"))
+        lines.append([row["name"], row.get("about", ""), row.get("unit", ""), limit_text(row),
+                      number(chosen, row.get("unit")), run.netlist(entries, bench), run.row_status(row)])
+    return lines
+
+
 def render(macro, buffer):
     corner_header = ["Row", "Parameter", "Unit", "Limit", *[c.capitalize() for c in macro.config["corners"]],
                      "Netlist", "Status"]
@@ -378,6 +405,14 @@ def render(macro, buffer):
     out += textwrap.wrap("From the same run. These rows come from the design review, and the level "
                          "rows make a run that settled in a wrong state fail.", 100)
     out += [""] + list_table(corner_header, corner_table(macro, macro.config["own_rows"]), widths) + [""]
+
+    commands = command_table(macro, macro.config["spec_rows"] + macro.config["own_rows"])
+    if commands:
+        out += ["Controller", "~~~~~~~~~~", ""]
+        out += textwrap.wrap("From the same run. The controller's bench and flow have no analog corner; "
+                             "the flow times the slow and fast library corners itself.", 100)
+        out += [""] + list_table(["Row", "Parameter", "Unit", "Limit", "Figure", "Source", "Status"],
+                                 commands, [12, 34, 6, 10, 10, 20, 8]) + [""]
 
     out += ["Mismatch", "~~~~~~~~", ""]
     out += textwrap.wrap("From the same run, at the typical corner with fixed seeds.", 100)

@@ -76,6 +76,56 @@ experiment at slow with the 2 pF hold of that time, 0.3, 0.45 and 0.6 pF gave 10
 11.4 V/us. With the hold switched off in force mode (see Observe recovery below) the slew
 rate at slow is 14.1 V/us (slew, slow, CI run).
 
+Input stage headroom
+--------------------
+
+Each flipped-voltage follower stacks its sink XM2A, the input device XM1A and, in the first
+netlists, an input cascode XMC1A under da, which is VGS2. All three must stay saturated, so VGS2
+must exceed the sum of their VDSAT. At ff and 125 C the kit's hv NMOS gives VGS2 - VDSAT2 of
+about 0.45 V, while XM1A and XMC1A in weak inversion each need about 0.15 V, which leaves about
+0.14 V for three margins. The cascode gate was a diode plus a PTAT drop of 0.6 to 0.8 V in rppd,
+which lifts ca with temperature while da falls, and at ff, 125 C and 3.6 V XMC1A and XM1A sat
+16 and 17 mV into triode (operating point of ref_buffer alone with 4 uA of ideal bias,
+experiment). A sweep of an ideal cascode gate at each corner and crossing (experiment) found no
+gate voltage that keeps all three devices 50 mV into saturation at ff and 125 C.
+
+The followers' input devices therefore have no cascode, so XM1A's drain is da. The
+cross-coupled devices keep their cascodes XMC3A/B, whose gate vcni now comes from a stack of
+replicas: XMDC1 is XMC3A at its 2 uA, and XMDC2 is XM2A at half its current, so XM3A's drain
+sits at da, like XM1A's. The sinks XM2A/B went from 6 to 8 um, and XMNO with them, because the
+headroom the cascode gave up goes to VDSAT2 and the lower window edge. With the followers'
+cascodes removed the buffer's loop gain, crossover and margin did not move (48.5 dB, 2.56 MHz
+and 72.8 degrees at typical, buffer_loop, ``signoff sim``, extracted ref_buffer), because the
+open-loop gain is set by the divider's load. buffer_loop prints the least VDS - VDSAT over
+XM1A/B, XM2A/B, XM3A/B and XMC3A/B (row buffer_saturation). An extracted netlist renumbers its
+devices, so the bench reads that margin from probe devices of the same sizes held at the
+buffer's node voltages.
+
+.. list-table:: Least VDS - VDSAT over the input stage, ref_buffer alone with ideal bias (experiment)
+   :header-rows: 1
+
+   * - Corner
+     - First netlist (mV)
+     - Without input cascodes, sinks 8 um (mV)
+   * - typical, 27 C, 3.3 V
+     - 82 (XMC1A)
+     - 119 (XM2B)
+   * - ff, 125 C, 3.6 V
+     - -130 (XMC1A, 5.3 uA bias)
+     - 122 (XM1A)
+   * - ss, -40 C, 3.0 V
+     - 65 (XM2B)
+     - 85 (XM2B)
+   * - ss, 125 C, 3.0 V
+     - -92 (XMC1A)
+     - 76 (XM2B)
+   * - ff, 125 C, 3.0 V
+     - -173 (XMC1A)
+     - 121 (XM1A)
+   * - ss, bcs passives, 27 C
+     - 57 (XM2B)
+     - 79 (XM2B)
+
 Simulator practice
 ------------------
 
@@ -299,10 +349,11 @@ What the model leaves out
 * The DAC switch opening at t + 600 ns (-2.1 mV at t + 650 ns). Settling is measured up to
   t + 590 ns, before the switch opens, on both sides.
 * The drift of bufin over the train (+0.04 mV after ten kicks).
-* The noise of the core's bias current into ref_buffer. The noise bench gives 204.3 uVrms for
-  the whole macro (signoff run), against the model's 178.8. An experiment with ngspice run
-  directly on a copy of the noise bench's circuit (extracted ref_buffer) gave 175.0 uVrms. We
-  did not trace why that copy reads lower than the bench.
+* The noise of the core's bias current into ref_buffer. With the followers' input cascodes
+  (see Follower cascodes in triode when hot) the noise bench gave 204.3 uVrms for the whole
+  macro, against the model's 178.8. Without them it gives 180.4 uVrms (noise, typical,
+  ``signoff sim``, extracted ref_buffer), and the old deck gives 182.8 uVrms on the same
+  netlists, so the cascodes, which ran close to triode, added most of the difference.
 
 Failures met
 ~~~~~~~~~~~~
@@ -817,6 +868,13 @@ run stopped.
 Design failures
 ---------------
 
+Follower cascodes in triode when hot
+   An operating point at ff, 125 C and 3.6 V put 19 mV across XMC1A against a VDSAT of about
+   180 mV, and XM1A's drain 110 mV from XM3A's. No row saw it, because buffer_window judges the
+   closed-loop gain and the open-loop gain is set by the divider. The input cascodes are gone and
+   the cross-coupled cascodes are biased from replicas (see Input stage headroom). Row
+   buffer_saturation now holds the margin at every corner.
+
 Controller never cleared in the co-simulation
    The first whole run with the controller in the macro failed mux_observe_recovery at slow
    (105 us, signoff run). VOUT was 0.24 V instead of 1.200 V when observe VBG was entered at
@@ -998,7 +1056,7 @@ Force pair breaking the follower
    mode the followers' bias, their cascode gate and the gates da and db are switched off, so
    the class-AB path leaves the output to the force pair. Force tracking went from 29 mV to
    1.9 mV at fast (cm_range, DC sweep at the time). With the final force stage and the
-   quasi-static ramp it is 4.7 mV at typical and 7.6 mV at fast; slow is open.
+   quasi-static ramp it is 5.0, 4.9 and 7.8 mV at typical, slow and fast (cm_range, CI run).
 
 Untrimmed spread of 21.5 mV sigma
    Over 30 samples at typical the untrimmed VOUT spread with a sigma of 21.5 mV, so mean plus
@@ -1041,9 +1099,9 @@ Trimmed TC over mismatch of 63.6 ppm/C
 Normal-mode window of 60 mV
    The lower edge of the followers' window (VGS1 + VDSAT2) lay 60 mV below V0 at typical. Wider
    follower sinks (6 um) lower VDSAT2, and the input cascode gate is now a diode plus a PTAT drop
-   in rppd, so that the upper edge does not fall at 125 C. The margin is 150 mV at typical
-   and 161 mV at fast (cm_range). At slow it was 122 mV before the force stage was resized; the
-   final run at slow stops with a divide error and the row is open.
+   in rppd, so that the upper edge does not fall at 125 C. The margin was 150 mV at typical
+   and 161 mV at fast (cm_range). At slow a run stopped on a divide error at the time. The
+   bias of the followers was later changed again (see Follower cascodes in triode when hot).
 
 Slew rate of 3.9 V/us at slow
    The force tail gave 55 uA at slow and its PMOS pair, with body effect, left the tail in

@@ -53,12 +53,14 @@ First review
      - Controller flops wake at random while DVDD ramps with RST_N high. Half of the one-hot
        states set FORCE, and SEL_VOUT with FORCE lets VOUT run away.
      - serious
-     - The whole frame with a 1010 key is stored. The mux enforces exclusivity in the AVDD
-       domain, and its level shifters hold every test switch open while DVDD is absent.
-     - Controller testbench (rows logic_bench and logic_reset): random register contents with
-       RST_N low while DVDD ramps, and 4 of 256 random states selecting with RST_N high. The
-       decode also needs bit 3 low and RST_N high. startup bench with DVDD first and the
-       tester pins open.
+     - The 1010 key is stored with the decoded selects, and a select pin needs its flop, the
+       stored key and the other selects clear. The mux enforces exclusivity in the AVDD domain,
+       and its level shifters hold every test switch open while DVDD is absent.
+     - Controller testbench (rows logic_bench and logic_reset): random flop contents with RST_N
+       low while DVDD ramps, and every state of the key and select flops with RST_N high, of
+       which 4 of 256 set a select. The startup bench with DVDD first holds the controller in
+       its reset view, so it shows the mux's level shifters with DVDD late, not a random
+       power-up of the flops.
    * - DR-6
      - A 10 us output filter still drifts through the kick train at slow (0.45 of the start
        error), and a clean start would need 137 us.
@@ -185,9 +187,9 @@ Each was fixed at its cause. The run named in the last column shows the fix.
      - After the trim, VOUT rose steadily with temperature (38.7 ppm/C at typical). The buffer's
        static error of 4.2 mV made the trim set vbg 5 mV above the core's zero-TC level.
      - serious
-     - The trim ratio and the divider are set for the macro as a whole: R2/R1 is 6.15 at code
-       16, and the gain is 1 + 4/26, so that the trimmed output sits at the flat top of its
-       curve.
+     - The trim ratio and the divider are set for the macro as a whole: R2/R1 was 6.15 at code
+       16 (6.82 once the bipolars were split for the untrimmed spread), and the gain is
+       1 + 4/26, so that the trimmed output sits at the flat top of its curve.
      - Rows tc and tc_mismatch (tc_trim).
    * - R-10
      - The force-mode operating point failing at slow voided the normal-mode loop figures of the

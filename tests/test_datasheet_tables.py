@@ -71,12 +71,30 @@ def test_unbuilt_bench_prints_not_measured():
 
 
 def test_model_and_logic_rows_name_what_made_them():
-    lines = rows_by_name(tables.corner_table(macro(), macro().config["spec_rows"]))
+    run = macro()
+    lines = rows_by_name(tables.corner_table(run, run.config["spec_rows"]))
     assert lines["model_inl"][4:9] == ["0.4000", "not run", "not run",
                                        "model, parameters from the schematic, ref_buffer extracted",
                                        "missed (stretch)"]
-    assert lines["logic_bench"][4] == "0.000"
-    assert lines["logic_bench"][7] == "RTL and gate netlist in Icarus"
+    assert "logic_bench" not in lines
+    commands = rows_by_name(tables.command_table(run, run.config["spec_rows"]))
+    assert commands["logic_bench"][4:6] == ["0.000", "RTL and gate netlist in Icarus"]
+
+
+def test_bench_without_the_drawn_cell_is_schematic(copy):
+    (copy / "run" / "macro" / "spec" / "tc_trim" / "typical" / "cells.spice").write_text(
+        ".subckt bg_core avdd avss\n.ends bg_core\n")
+    run = macro(copy)
+    lines = rows_by_name(tables.corner_table(run, run.config["spec_rows"]))
+    assert lines["tc"][7] == "schematic"
+    assert lines["kick_error"][7] == "schematic, ref_buffer extracted"
+
+
+def test_bench_without_cells_fails(copy):
+    (copy / "run" / "macro" / "spec" / "tc_trim" / "typical" / "cells.spice").unlink()
+    run = macro(copy)
+    with pytest.raises(tables.DataError, match="no run holds a cells.spice"):
+        tables.corner_table(run, run.config["spec_rows"])
 
 
 def test_generated_file_names_its_generator_and_runs(tmp_path):

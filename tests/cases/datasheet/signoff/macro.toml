@@ -14,3 +14,8 @@ figure = "cm_range.force_error_mv"
 max = 10
 unit = "mV"
 about = "Force-mode tracking error"
+
+[[bench]]
+name = "logic"
+command = "make -s logic-figures"
+no_corners = "logic simulation in Icarus has no analog corner"

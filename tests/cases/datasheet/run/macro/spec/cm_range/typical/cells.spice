@@ -1,0 +1,5 @@
+* cells of the cm_range run, as signoff writes them
+.subckt bg_core avdd avss
+.ends bg_core
+.subckt ref_buffer avdd avss inp out
+.ends ref_buffer

@@ -9,7 +9,7 @@ vbg, vptat or VOUT on ATEST, or force the buffer's input from ATEST.
 The bipolar core runs near 1.043 V, the level at which the trimmed output is flattest over
 temperature, and the reference buffer has a fixed gain of 1 + 4/26 = 1.154 from an rppd
 divider, so VOUT is 1.200 V. The one-point trim acts on the PTAT weight of the core alone
-(R2/R1 = 6.15 at code 16).
+(R2/R1 = 6.82 at code 16).
 
 ```
 TRIM[4:0] --> bg_trim <--+  (in series with R2)
@@ -29,7 +29,7 @@ misabref_tac <-- TCK TDI TLD RST_N, --> TDO
 | bg_erramp | ip/bg_erramp.spice | Folded PMOS-input first stage whose sinks are degenerated in rppd against offset, PMOS common-source second stage, so vg follows AVDD above the loop's dominant pole |
 | bg_startup | ip/bg_startup.spice | Pulls vg down while the core carries no current; a weak always-on branch keeps it armed |
 | bg_trim | ip/bg_trim.spice | 5-bit rppd ladder with NMOS bypass switches; a high bit removes its segment, so VOUT falls as the code rises |
-| ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled cascoded flipped-voltage followers, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 1 pF and 1 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.45 pF; PMOS force pair on only in force mode |
+| ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled flipped-voltage followers whose cross-coupled devices are cascoded, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 1 pF and 1 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.45 pF; PMOS force pair on only in force mode |
 | test_mux | ip/test_mux.spice | DVDD-to-AVDD select shifters that hold every switch open without DVDD, fixed observe priority, break-before-make force path fed forward, T-switches; bufin holds on 8 pF while VBG is observed, behind a switch that opens in force mode |
 | misabref_tac | logic/misabref_tac.sv | Serial test-access controller on DVDD: an 8-bit shift register, four select flops loaded at the load edge from a decode of the frame (key 1010, bit 3 low) and four flops holding the loaded key; a pin needs its flop, the key and the other selects clear; RST_N clears every flop and holds every output low |
 | misabref | ip/misabref.spice | Top level with estimated loads on the wiring between blocks |
@@ -160,7 +160,9 @@ and the input array one unit short makes ref_buffer's LVS fail. The datasheet
 
 ## Use
 
-`make` runs the kick bench on the whole macro at the typical corner and prints its figures.
+`make` draws the buffer, compiles the controller for ngspice and runs the kick bench on the
+whole macro at the typical corner, and prints its figures. These two commands need no other
+set-up than the tools listed below.
 `make test` runs the pytest cases, draws the layout, compiles the controller for ngspice and
 runs `signoff run` on every configuration in signoff/. .ci/run installs what the tests need,
 prints signoff/pending and calls `make test`. Other targets:

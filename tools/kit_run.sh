@@ -15,7 +15,7 @@ printf 'set num_threads=1\nosdi %s/osdi/psp103.osdi\nosdi %s/osdi/psp103_nqs.osd
   for lib in RES:res CAP:cap HBT:hbt; do
     echo ".lib $kit/models/corner${lib%%:*}.lib ${lib##*:}_$rc"
   done
-  echo ".option method=gear reltol=1e-4"
+  echo ".option method=gear reltol=1e-4 klu"
   echo ".temp $temp"
   echo ".param vdd=$vdd dvdd=$dvdd"
   for param in "$@"; do echo ".param $param"; done

@@ -18,7 +18,7 @@ XMDC2 vcnm vcnm avss avss sg13_hv_nmos w=4u l=4u     ; replica of XM2A at half i
 XMPN vcn vbp avdd avdd sg13_hv_pmos w=1u l=4u        ; 1 uA for the output NMOS cascode gate
 XMDN vcn vcn avss avss sg13_hv_nmos w=1u l=10u       ; weak diode, vcn about 1.1 V: XMNO's drain near XM2A's
 XMNN vcp ibias avss avss sg13_hv_nmos w=1u l=4u      ; 1 uA for the output PMOS cascode gate
-XMDP vcp vcp avdd avdd sg13_hv_pmos w=1u l=40u       ; weak diode, vcp about AVDD - 1.7 V: XMPO at 1 V drain, near XMPX
+XMDP vcp vcp avdd avdd sg13_hv_pmos w=1u l=40u       ; weak diode, vcp 2.1 to 2.8 V below AVDD: XMPO keeps about 1.2 V of drain room
 
 * flipped-voltage follower a (inp) and b (tap), 2 uA each from PMOS sources
 XMIA da ibg avdd avdd sg13_hv_pmos w=2u l=4u         ; Ib of follower a, equal to the reference
@@ -49,11 +49,14 @@ XMCPO out vcp0 po avdd sg13_hv_pmos w=64u l=0.5u ng=8 ; output cascode for gain;
 XMCNO out vcn0 no avss sg13_hv_nmos w=16u l=0.5u ng=2 ; output cascode for gain
 XMNO no da avss avss sg13_hv_nmos w=32u l=4u ng=4    ; 4 times XM2A, 16 uA at rest
 
-* dynamic cascode gates: follow x and da above 1/(R_large*Cbat), sit at vcp and vcn below
-XRLP vcp vcp0 avss rhigh w=0.5u l=338u               ; R_large 1 MOhm
-XCBP x vcp0 cap_cmim w=25.8u l=25.8u                 ; Cbat 1 pF, pole 160 kHz
-XRLN vcn vcn0 avss rhigh w=0.5u l=338u               ; R_large 1 MOhm
-XCBN da vcn0 cap_cmim w=25.8u l=25.8u                ; Cbat 1 pF
+* Dynamic cascode gates: follow x and da above 1/(R_large*Cbat), sit at vcp and vcn below. The
+* charge that R_large passes during each kick returns through Cbat between the kicks and pulls
+* on x and da, about the kick's swing times its duty over R_large (5 nA at 1 MOhm), which held
+* VOUT high over a kick train. Hence 4 MOhm, with Cbat sized for an 8 us pole.
+XRLP vcp vcp0 avss rhigh w=0.5u l=1352u              ; R_large 4 MOhm
+XCBP x vcp0 cap_cmim w=36.5u l=36.5u                 ; Cbat 2 pF, pole 20 kHz, settled well before the first kick
+XRLN vcn vcn0 avss rhigh w=0.5u l=1352u              ; R_large 4 MOhm
+XCBN da vcn0 cap_cmim w=36.5u l=36.5u                ; Cbat 2 pF
 
 * gain divider, 2.1 uA, in 30 equal rppd units of 19.3 kOhm so that the layout can interleave them.
 * The gain 1 + 4/26 = 1.1538 maps the core's zero-TC level at code 16 (1.043 V less the loop's

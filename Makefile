@@ -65,7 +65,7 @@ core-sweep:
 	grep RESULT build/core_sweep/run.log
 
 # block benches at the corner crossings, three ngspice runs at a time (30 to 60 min)
-crossings:
+crossings: logic
 	tools/crossings.sh
 
 # controller bench in Icarus, and the controller through the stock OpenROAD flow (build/flow)

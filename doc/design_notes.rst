@@ -137,8 +137,12 @@ Simulator practice
   supply (``optran 0 0 0 10n 100u 0``), with the supplies fed through 10 Ohm into 1 uF so that
   the circuit sees a 10 us ramp. ``reset`` drops the optran setting, so benches that reset
   issue it again. Note that ngspice repeats the transient before every analysis (op, each
-  ac and each noise run), so buffer_force runs it nine times and buffer_loop six. The
-  transient was 200 us long until the whole CI run had to fit in 30 minutes. At slow,
+  ac and each noise run). The benches therefore run no separate op. They read their levels
+  after the first ac or noise run, from the operating-point values of kit devices (a kit
+  resistor across an ideal copy of the node as a voltmeter, and the probe devices of
+  buffer_loop), which hold that run's operating point, so buffer_force runs the transient six
+  times and buffer_loop four. bg_loop (67.049 degrees) and psrr (76.051 dB) at typical read
+  the same with and without the separate op (``signoff sim``). The transient was 200 us long until the whole CI run had to fit in 30 minutes. At slow,
   buffer_force gives 75.9 degrees and a force level of 3.5 mV after 100 us, against 76.0
   degrees after 200 us, and psrr at fast gives 60.45 dB after either length (signoff sim,
   and an experiment at 200 us on the same deck). 60 us was tried as well and is not kept.
@@ -148,7 +152,12 @@ Simulator practice
   error in Q1 at typical models, -40 C and 3.6 V with the extracted buffer, while 50 ns, 20 ns
   and a plain ``tran 100n 200u uic`` all passed. In ngspice's source (optran.c) the
   transient operating point cuts a failing step by eight until it falls below the circuit's
-  minimum step. We did not find why 100 ns fails where 50 ns passes.
+  minimum step. We did not find why 100 ns fails where 50 ns passes. 20 ns steps were tried to
+  save CPU time and are not kept, because the operating point moved with them: at typical
+  bg_loop_pm went from 67.05 to 68.43 degrees, and psrr from 76.05 to 65.52 dB with the
+  rejection at vbg from 71.4 to 83.2 dB, while the printed levels agreed to 0.1 mV
+  (``signoff sim``). The state at the end of the 100 us transient is therefore not one exact
+  DC solution, and the small-signal figures carry that spread.
 * The first point of a DC sweep stops the same way in its transient operating point even with
   10 ns steps. cm_range, dc and tc_trim therefore use transients from zero (``uic``) with 20 ns
   steps: cm_range sweeps the window input as a 10 mV/us ramp, and tc_trim starts the macro
@@ -169,6 +178,11 @@ Simulator practice
   steps to 20 ns. To shorten CI, tc_trim was run once with 50 ns steps. Slow gave the same
   figures (10.888 ppm/C), but 2 of the 30 typical samples stopped on a timestep error in Q1 at
   2.4 us, early in the AVDD ramp (tc_trim, typical, signoff sim). The bench keeps 20 ns.
+* Every run but the noise analyses uses KLU (``klu`` in ``[spice] options``). The kick bench
+  at slow took 396 s of CPU time with ngspice's default solver, 315 s of it in matrix
+  factoring, and 51 s with KLU, with every printed figure the same to the last digit (an
+  experiment on the CI run's deck). KLU breaks ``.noise``, so the noise decks, and the model's,
+  set ``.option sparse`` after the header.
 * signoff voids a ``.dc temp`` sweep at slow and fast, because ngspice logs it once at the
   nominal temperature. tc_trim sets ``option temp`` before each transient instead.
 * A result is the last point of a transient or an operating point whose printed level shows
@@ -339,11 +353,9 @@ ref_buffer), with the current taken as C dv/dt of the net and the DAC.
 What the model leaves out
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-* The cascode gates' memory. The charge that R_large passes during a kick shifts vcp0 and vcn0
-  by about 2.5 mV for a microsecond, and by 4.6 to 6.4 mV after ten kicks. At t + 300 ns the
-  transistors' +0.37 mV splits into 0.21 mV between VOUT and the tap over its DC ratio (the
-  doublet, which the model has) and 0.16 mV of the tap itself above bufin, which we put down
-  to this memory. It is most of the difference at t + 500 ns and t + 950 ns.
+* The cascode gates' memory. The charge that R_large passes during a kick returns through
+  Cbat afterwards and pulls on x and da (see Kick train pump below). With R_large at 4 MOhm it
+  is small, but the model has no term for it.
 * The connecting switch's channel charge. About 0.2 pC returns to the net as XMCONN turns on,
   so the transistors' droop is 81.9 mV instead of 88.4 mV.
 * The DAC switch opening at t + 600 ns (-2.1 mV at t + 650 ns). Settling is measured up to
@@ -352,8 +364,108 @@ What the model leaves out
 * The noise of the core's bias current into ref_buffer. With the followers' input cascodes
   (see Follower cascodes in triode when hot) the noise bench gave 204.3 uVrms for the whole
   macro, against the model's 178.8. Without them it gives 180.4 uVrms (noise, typical,
-  ``signoff sim``, extracted ref_buffer), and the old deck gives 182.8 uVrms on the same
-  netlists, so the cascodes, which ran close to triode, added most of the difference.
+  ``signoff sim``, extracted ref_buffer, R_large still 1 MOhm), and the old deck gives
+  182.8 uVrms on the same netlists. A copy with static cascode gates (experiment) gave
+  176.0 uVrms. We did not split the 204.3 uVrms further between the input cascodes and the
+  1 MOhm R_large.
+
+Kick train pump
+~~~~~~~~~~~~~~~
+
+In the kick bench VOUT sat 0.177, 0.188 and 0.164 mV (typical, slow, fast) above its level
+before the first kick at t + 950 ns after the tenth kick, and that shift was most of kick_error
+(0.317, 0.324 and 0.311 mV, CI run with R_large 1 MOhm and Cbat 1 pF). The runs below are
+experiments, ngspice on copies of the kick bench's deck at typical, each with the one change
+named. The first group used the extracted buffer with the followers' input cascodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - After kick 1 (mV)
+     - After kick 10 (mV)
+     - Worst at t + 500 ns (mV)
+   * - None (R_large 1 MOhm, Cbat 1 pF)
+     - +0.096
+     - +0.177
+     - 0.317
+   * - Ideal 50 Ohm switches for XMCONN and XMDIS
+     - +0.081
+     - +0.159
+     - 0.320
+   * - Cbat removed (static gates)
+     - +0.055
+     - +0.087
+     - 0.198
+   * - R_large shorted
+     - +0.187
+     - +0.250
+     - 0.612
+   * - R_large 100 kOhm
+     - +0.182
+     - +0.251
+     - 0.540
+   * - One kick only
+     - +0.096
+     - +0.001 (ninth period after it)
+     - 0.210
+
+The DAC switches' charge takes only 0.02 mV off the end error and leaves its growth from kick
+to kick, so the pump is the buffer's. After a single kick the error decays over the following
+periods (0.031, 0.018, 0.012, 0.007 mV), and those tails add up to the tenth kick's figure. The
+charge that R_large passes while x and da swing during a kick returns through Cbat between the
+kicks and draws current out of x and da, about the swing times the kick's duty over R_large,
+so the output sources a little more. A shorter R_large moves the memory onto the weak diodes
+at vcp and vcn and is worse. The runs below used the netlist without the input cascodes, on
+the schematic, and a copy of the deck with 40 kicks for the steady state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R_large, Cbat
+     - After kick 10 (mV)
+     - After kick 40 (mV)
+     - Worst at t + 500 ns (mV)
+     - kick_drift (mV)
+   * - 1 MOhm, 1 pF
+     - +0.161
+     - +0.163
+     - 0.252
+     - 0.000
+   * - 1 MOhm, 4 pF
+     - +0.153
+     -
+     - 0.228
+     -
+   * - 4 MOhm, 1 pF
+     - +0.092
+     -
+     - 0.160
+     -
+   * - 4 MOhm, 4 pF
+     - -0.007
+     -
+     - 0.099
+     - **0.137**
+   * - 2 MOhm, 4 pF
+     - +0.079
+     -
+     - 0.151
+     - 0.059
+   * - 4 MOhm, 2 pF
+     - +0.081
+     - +0.087
+     - 0.148
+     - 0.019
+
+A larger Cbat only slows the approach to the same steady shift, and 4 MOhm with 4 pF read well
+after ten kicks for that reason while its 16 us pole was still settling before the first kick
+(kick_drift 0.137 mV against 0.1). The steady shift falls with R_large, as the current that
+returns through Cbat does. R_large is now 4 MOhm with Cbat at 2 pF, an 8 us pole, and the shift
+after 40 kicks is 0.087 mV against 0.163 mV, about what static gates leave. The rest is bufin's
+drift over the train and the divider's slow settling, which the model carries. The gates still
+follow x and da during each kick, as the design needs. The figures with the drawn buffer are in
+the README (kick, CI run).
 
 Failures met
 ~~~~~~~~~~~~

@@ -47,6 +47,9 @@ rm -rf "$snapshot"
 mkdir -p "$snapshot/tools" "$snapshot/signoff"
 cp -r "$root/ip" "$root/benches" "$snapshot"
 cp "$root/tools/kit_run.sh" "$snapshot/tools"
+# the controller's RTL for the benches that load frames through it (make logic)
+mkdir -p "$snapshot/build/logic"
+cp "$root/build/logic/misabref_tac.vvp" "$snapshot/build/logic"
 cp "$root"/signoff/misabref*.toml "$snapshot/signoff"
 git -C "$root" describe --always --dirty > "$snapshot/commit"
 export out snapshot

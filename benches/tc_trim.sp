@@ -113,9 +113,9 @@ while step <= 7
 end
 delete all
 
-* The chosen code from -40 to 125 C; the box includes the 27 C point. Six temperatures 30 C apart
-* (45 C at the cold end) give the box of the 15 C grid within 0.4 ppm/C on every corner, supply and
-* mismatch sample, because the trimmed curve is a shallow arch.
+* The chosen code from -40 to 125 C; the box includes the 27 C point. The trimmed curve is a
+* shallow arch, so six temperatures give the box of a 15 C grid within 0.25 ppm/C at every corner
+* and supply and on the worst mismatch sample.
 alter VCODE dc=$&trim_code
 let vout_min = vout_trimmed_v
 let vout_max = vout_trimmed_v

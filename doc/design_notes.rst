@@ -893,6 +893,87 @@ about 10 uV and mux_force_exit by less than 0.01 us. The wait after the producti
 stays at 100 us. After 20 us mux_normal_level read 0.073 mV at typical and 0.033 mV at fast,
 against 0.001 and 0.0002 mV after 100 us.
 
+CI time
+-------
+
+The whole ``.ci/run`` took 25 to 32 minutes on this machine, 60 % of it in tc_trim, when the
+aim is 20 minutes. It now takes 16 min 42 s in a clean clone with an empty HOME (108 CPU
+minutes on 8 cores), with the same rows and samples, for these reasons:
+
+* KLU in every run but the noise analyses (see Simulator practice).
+* No separate op before an ac or noise run (see Simulator practice).
+* tc_trim measures six temperatures (-40, -10, 35, 65, 95 and 125 C) besides the 27 C trim
+  point, instead of twelve 15 C apart. A coarser grid can only shrink the box, so both grids
+  were run on the same netlists (the twelve-point deck on a copy, ``signoff sim`` at each
+  corner, and the first four mismatch samples, whose fourth is the worst of the 30). The six
+  points give the same box to 0.001 ppm/C at typical and fast, on samples 2 to 4 and on the
+  worst sample (46.703 ppm/C), 0.015 ppm/C less on sample 1, and 0.232 ppm/C less at slow on
+  each supply, where the curve's top falls between the points (10.992 against 10.760 ppm/C at
+  3.0 V). On the earlier netlists and the CI run's twelve-point logs the six points gave the
+  box within 0.39 ppm/C on all 39 runs.
+* The level rows of tc_trim (tc_level and trim_level) are judged on the three supply runs that
+  row tc needs. Judged at each corner alone they made signoff run the bench a fourth time
+  there, 42 runs instead of 39.
+* The resistors' noise check has a deck of its own, so the noise bench runs its transient
+  operating point once instead of four times.
+
+CPU time of each bench in that CI run, read from /proc for every process the run started:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+   * - tc_trim
+     - 39
+     - 54.1
+   * - buffer_force
+     - 3
+     - 8.2
+   * - cm_range
+     - 3
+     - 7.5
+   * - buffer_loop (misabref)
+     - 3
+     - 6.4
+   * - buffer_loop (ref_buffer)
+     - 3
+     - 6.3
+   * - bg_loop with the planted Miller capacitor fault
+     - 3
+     - 5.9
+   * - dc
+     - 30
+     - 5.1
+   * - kick
+     - 3
+     - 2.9
+   * - mux
+     - 3
+     - 2.3
+   * - startup
+     - 6
+     - 2.2
+   * - psrr
+     - 3
+     - 1.5
+   * - model, and the model with the bias mirror fault
+     - 5 and 5
+     - 1.2 and 1.1
+   * - bg_loop, slew, noise
+     - 3, 1, 1
+     - 0.7, 0.7, 0.6
+   * - flow, logic, layout checks, resistor_noise and signoff's own processes
+     -
+     - 1.4 in all
+
+In that run signoff started the benches of the locked rows first and those of our own rows
+after them, so buffer_force and cm_range started when tc_trim was done and set the last three
+minutes of the spec check. The
+planted Miller capacitor fault follows, and its bg_loop runs take two minutes each, because the
+unstable loop keeps the transient operating point oscillating.
+
 Corner crossings
 ----------------
 

@@ -71,7 +71,7 @@ ref_buffer is drawn by layout/ref_buffer.py, a klayout.db script on the kit's PC
 its sizes from ip/ref_buffer.spice. The four input-path devices sit in one common-centroid
 array with dummies, the mirrors are interdigitated, and the divider's 30 equal units are
 interleaved with dummies beside the output branch, with the capacitors to their right.
-`make layout` writes build/layout/ref_buffer.gds (387.7 x 100.5 um), which is never committed,
+`make layout` writes build/layout/ref_buffer.gds (455.3 x 99.1 um), which is never committed,
 and `make layout-plot` regenerates doc/ref_buffer_layout.png from it.
 
 ![ref_buffer layout](doc/ref_buffer_layout.png)
@@ -84,64 +84,63 @@ the top level is drawn.
 
 ## Results
 
-The figures below come from a run of `make test` (`signoff run` on both configurations) on the
-committed netlists, the same as CI runs. Every block is simulated from its schematic netlist in
-ip/ except ref_buffer, which is simulated from its extracted layout, and the controller is its
-RTL in Icarus or its reset view (see Open items). Slow is ss with wcs passives at -40 C and 3.0 V, fast is
-ff with bcs passives at 125 C and 3.6 V. Rows marked "own" are the project's rows from the
-design review. The slew, cm_range and mux rows come from `signoff sim` of their benches at each
-corner with `--samples 0` on the same netlists.
+The figures below come from a CI run of `make test` (`signoff run` on both configurations) on
+the committed netlists. Every block is simulated from its schematic netlist in ip/ except
+ref_buffer, which is simulated from its extracted layout, and the controller is its RTL in
+Icarus or its reset view (see Open items). Slow is ss with wcs passives at -40 C and 3.0 V, fast
+is ff with bcs passives at 125 C and 3.6 V. Rows marked "own" are the project's rows from the
+design reviews.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| kick_error (mV, 500 ns after each 2 pF kick) | 1 max | 0.317 | 0.324 | 0.311 | kick |
-| vout_typical, vout_corners (V) | 1.188 to 1.212 at typical, 1.164 to 1.236 | 1.1968 | 1.2002 | 1.1896 | kick |
-| supply_current (uA, typical only) | 80 max | 66.9 | 48.3 | 96.8 | kick |
-| kick_drift (mV over 9.5 us before the kicks, own) | 0.1 max | 0.000 | 0.013 | 0.003 | kick |
-| slew_rate (V/us, 10 to 90 percent, slow only) | 10 min | | 14.2 | | slew |
-| slew_force_level (mV, VOUT against the divider's gain times ATEST before the step, slow only, own) | 10 max | | 0.53 | | slew |
-| buffer_pm (deg, 25 and 27 pF) | 60 min | 73.4 | 75.3 | 70.0 | buffer_loop |
-| buffer_pm_force (deg, inputs 0.8, 1.2, 1.6 V, own) | 60 min | 75.0 | 75.9 | 72.2 | buffer_force |
-| buffer_gain (dB, stretch) | 75 min | 48.5 | 48.1 | 48.6 | buffer_loop |
-| bg_loop_pm (deg) | 45 min | 67.1 | 73.9 | 62.0 | bg_loop |
-| startup (us, 10 us ramp) | 200 max | 21.2 | 28.9 | 14.9 | startup |
-| startup_slow_ramp (us, 1 ms ramp) | 1200 max | 538 | 664 | 504 | startup |
-| startup_vout (V, both ramps and supply orders, own) | 1.164 to 1.236 | 1.1968 | 1.2002 | 1.1896 | startup |
-| tc (ppm/C after trim, worst of 3.0, 3.3, 3.6 V) | 60 max | 14.1 | 10.9 | 13.1 | tc_trim |
-| psrr (dB at 10 kHz) | 45 min | 79.4 | 71.2 | 60.4 | psrr |
-| noise (uVrms, 10 Hz to 1 MHz, typical only) | 300 max | 204 | | | noise |
-| buffer_window (mV from V0, own) | 100 min | 141.6 | 114.9 | 149.9 | cm_range |
-| force_tracking (mV, own) | 10 max | 5.0 | 4.9 | 7.8 | cm_range |
-| cm_range_force_level (mV, VOUT against the divider's gain times ATEST at 0.8 V, own) | 10 max | 0.60 | 0.55 | 4.44 | cm_range |
+| kick_error (mV, 500 ns after each 2 pF kick) | 1 max | 0.239 | 0.266 | 0.228 | kick |
+| vout_typical, vout_corners (V) | 1.188 to 1.212 at typical, 1.164 to 1.236 | 1.1970 | 1.2004 | 1.1897 | kick |
+| supply_current (uA, typical only) | 80 max | 66.8 | 48.2 | 96.5 | kick |
+| kick_drift (mV over 9.5 us before the kicks, own) | 0.1 max | 0.020 | 0.041 | 0.006 | kick |
+| slew_rate (V/us, 10 to 90 percent, slow only) | 10 min | | 14.7 | | slew |
+| slew_force_level (mV, VOUT against the divider's gain times ATEST before the step, slow only, own) | 10 max | | 0.46 | | slew |
+| buffer_pm (deg, 25 and 27 pF) | 60 min | 71.9 | 73.7 | 69.5 | buffer_loop |
+| buffer_saturation (mV, least VDS - VDSAT over the input stage, own) | 0 min | 117.5 | 93.9 | 134.6 | buffer_loop |
+| buffer_pm_force (deg, inputs 0.8, 1.2, 1.6 V, own) | 60 min | 76.2 | 77.4 | 74.2 | buffer_force |
+| buffer_gain (dB, stretch) | 75 min | 48.5 | 48.2 | 48.5 | buffer_loop |
+| bg_loop_pm (deg) | 45 min | 67.0 | 73.9 | 62.0 | bg_loop |
+| startup (us, 10 us ramp) | 200 max | 20.4 | 23.0 | 14.5 | startup |
+| startup_slow_ramp (us, 1 ms ramp) | 1200 max | 522 | 630 | 503 | startup |
+| startup_vout (V, both ramps and supply orders, own) | 1.164 to 1.236 | 1.1970 | 1.2004 | 1.1897 | startup |
+| tc (ppm/C after trim, worst of 3.0, 3.3, 3.6 V) | 60 max | 14.2 | 10.8 | 13.3 | tc_trim |
+| psrr (dB at 10 kHz) | 45 min | 81.5 | 79.0 | 58.1 | psrr |
+| noise (uVrms, 10 Hz to 1 MHz, typical only) | 300 max | 174.9 | | | noise |
+| buffer_window (mV from V0, own) | 100 min | 161.6 | 134.9 | 174.9 | cm_range |
+| force_tracking (mV, own) | 10 max | 4.7 | 4.5 | 7.8 | cm_range |
+| cm_range_force_level (mV, VOUT against the divider's gain times ATEST at 0.8 V, own) | 10 max | 0.82 | 0.26 | 4.56 | cm_range |
 | mux_observe_recovery (us, observe VBG entered from 0 V behind 100 pF, own) | 100 max | 0 | 0 | 0 | mux |
 | mux_observe_vbg_level (V, ATEST in observe VBG, own) | 1.0 to 1.1 | 1.0413 | 1.0443 | 1.0347 | mux |
 | mux_observe_exit (us, observe VBG to normal, own) | 100 max | 0 | 0 | 0 | mux |
 | mux_vbg_release (mV, vbg with ATEST driven after observe VBG, own) | 1 max | 0.003 | 0.001 | 0.0005 | mux |
-| mux_observe_vout (mV, ATEST against VOUT in observe VOUT, own) | 1 max | 0.011 | 0.011 | 0.013 | mux |
-| mux_normal_level (mV, VOUT in normal mode with ATEST driven, own) | 1 max | 0.009 | 0.007 | 0.001 | mux |
-| mux_force_level (mV, VOUT against the divider's gain times ATEST, 0.8 to 1.6 V, own) | 10 max | 2.62 | 3.44 | 4.45 | mux |
-| mux_force_exit (us, force left with ATEST driven at 0.8 V, own) | 100 max | 8.2 | 10.9 | 6.0 | mux |
+| mux_observe_vout (mV, ATEST against VOUT in observe VOUT, own) | 1 max | 0.012 | 0.012 | 0.012 | mux |
+| mux_normal_level (mV, VOUT in normal mode with ATEST driven, own) | 1 max | 0.010 | 0.007 | 0.002 | mux |
+| mux_force_level (mV, VOUT against the divider's gain times ATEST, 0.8 to 1.6 V, own) | 10 max | 2.58 | 3.33 | 4.76 | mux |
+| mux_force_exit (us, force left with ATEST driven at 0.8 V, own) | 100 max | 2.5 | 6.0 | 9.7 | mux |
 
 The mismatch rows use 30 samples with fixed seeds at the typical corner, judged at mean plus
 and minus three sigma.
 
 | Row | Limit | Mean | Sigma | Mean +- 3 sigma | Bench |
 |---|---|---|---|---|---|
-| tc_mismatch (ppm/C) | 60 max | 18.7 | 9.65 | 47.6 | tc_trim |
-| vout_untrimmed (V, code 16) | 1.152 to 1.248 | 1.191 | 0.0121 | 1.155 to 1.227 | dc |
+| tc_mismatch (ppm/C) | 60 max | 18.4 | 9.47 | 46.8 | tc_trim |
+| vout_untrimmed (V, code 16) | 1.152 to 1.248 | 1.191 | 0.0120 | 1.155 to 1.227 | dc |
 
 The drawn buffer has its own configuration, signoff/ref_buffer.toml. Its DRC and LVS are clean,
-and the extracted netlist gives buffer_pm_drawn of 73.4, 75.2 and 70.0 degrees at typical, slow
-and fast (buffer_loop).
+and the extracted netlist gives buffer_pm_drawn of 71.9, 73.7 and 69.5 degrees and
+buffer_saturation_drawn of 117.5, 93.9 and 134.6 mV at typical, slow and fast (buffer_loop).
 
 The model runs at typical on parameters from its own block runs, and the controller's rows have
-no analog corner. The controller's figures below come from `make logic-bench` and `make flow`,
-which print what signoff's logic and flow benches read. Each logic figure is the worse of the
-testbench's two runs, on the RTL and on a gate netlist with random flop delays.
+no analog corner. Each logic figure is the worse of the testbench's two runs, on the RTL and on
+a gate netlist with random flop delays.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
-| model_settling (%, settling to 1 mV, model against transistors) | 20 max | 5.1 (model 185.6 ns, transistors 195.6 ns) | model; schematic with ref_buffer extracted | model |
+| model_settling (%, settling to 1 mV, model against transistors) | 20 max | 6.4 (model 172.4 ns, transistors 184.2 ns) | model; schematic with ref_buffer extracted | model |
 | model_inl (LSB, stretch) | 0.25 max | 3.375 | model | model |
 | logic_bench (failed checks, select pulses included) | 0 max | 0 | RTL and gate netlist in Icarus | logic |
 | logic_reset (outputs not low while RST_N is low) | 0 max | 0 | RTL and gate netlist in Icarus | logic |
@@ -153,7 +152,7 @@ testbench's two runs, on the RTL and on a gate netlist with random flop delays.
 
 Four planted faults are caught, as they must be. A Miller capacitor typed ten times too small
 makes bg_loop_pm fail. bg_core's bias mirror for the buffer typed with the length of its
-cascode makes model_settling fail (53.5 percent), because the model's block runs feed the
+cascode makes model_settling fail (38.0 percent), because the model's block runs feed the
 buffer its nominal bias. A shift register that takes frames LSB first makes logic_bench fail,
 and the input array one unit short makes ref_buffer's LVS fail. The datasheet
 (doc/datasheet.rst) gives every row with its run, and the production test procedure.

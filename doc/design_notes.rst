@@ -282,9 +282,9 @@ the loop's time constant Cnet / (gm beta) is the one the AC run shows.
 Figures
 ~~~~~~~
 
-Model bench at typical (``signoff sim signoff/misabref.toml model --corner typical
---samples 0``), extracted ref_buffer, schematic netlists of the other blocks. The run took
-72 s of wall time, most of it in the kick run, which runs beside the block runs.
+Model bench at typical in the CI run, extracted ref_buffer, schematic netlists of the other
+blocks. It took 1.2 CPU minutes, most of it in the kick run, which runs beside the block
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -296,28 +296,28 @@ Model bench at typical (``signoff sim signoff/misabref.toml model --corner typic
      - -88.35 (charge sharing)
      - -81.90 (lowest level in the first 20 ns)
    * - Settling to 1 mV, slowest of ten kicks (ns)
-     - 185.6
-     - 195.6
+     - 172.4
+     - 184.2
    * - settle_error_pct
-     - 5.1
+     - 6.4
      -
    * - Error at t + 500 ns, worst of ten (mV)
-     - +0.157
-     - +0.317
+     - +0.163
+     - +0.239
    * - Error at t + 950 ns after the tenth kick (mV)
-     - +0.040
-     - +0.177
+     - +0.042
+     - +0.109
    * - Output noise, 10 Hz to 1 MHz (uVrms)
-     - 178.8 (buffer 45.1, core 173.0)
+     - 178.7 (buffer 44.9, core 173.0)
      -
    * - INL of a slow ramp (LSB)
      - 3.375
      -
 
-The block runs gave A0 = 48.3 dB, GBW = 2.57 MHz into 27 pF, a second pole at 7.48 MHz, a
-phase margin of 74.4 degrees, a divider fast ratio of 0.974 with a time constant of 346 ns,
-and a sweep slope of 462 uS at the balance. The SAR model's worst reference errors at the
-decisions are -7.6, -9.8, -6.3, -3.5 and -2.0 mV for bits 9 to 5 and fall below 1.1 mV from
+The block runs gave A0 = 48.3 dB, GBW = 2.58 MHz into 27 pF, a second pole at 6.75 MHz, a
+phase margin of 72.9 degrees, a divider fast ratio of 0.972 with a time constant of 346 ns,
+and a sweep slope of 460 uS at the balance. The SAR model's worst reference errors at the
+decisions are -7.9, -9.9, -6.3, -3.5 and -1.9 mV for bits 9 to 5 and fall below 1.1 mV from
 bit 4 on. The INL row is a stretch row and misses: with 80 ns bit cycles the net is still
 several mV low when the first bits are decided, and 1.17 mV on the net is one LSB at full
 scale.
@@ -325,7 +325,7 @@ scale.
 No static droop
 ~~~~~~~~~~~~~~~
 
-The transistor kick train ends each period settled (+0.18 mV at t + 950 ns after the tenth kick),
+The transistor kick train ends each period settled (+0.11 mV at t + 950 ns after the tenth kick),
 although the buffer's open-loop gain is only 48 dB. A static reading of that gain puts the
 average kick current (2.2 uA) through the closed loop's output resistance and predicts 6 mV
 of droop. The model carries the transistors' behaviour: it ends the tenth period at +0.04 mV,
@@ -504,8 +504,9 @@ mirror unit for ref_buffer's bias with l=2u, the length of its cascode, instead 
 then carries 17.3 uA instead of 4.1 uA (experiment: the core noise deck's operating point
 with a sense source in ib_buf).
 The block runs feed ref_buffer an ideal 4 uA and cannot see it, and the transistor kick can.
-On a patched copy (``signoff sim`` there, model bench, typical) the transistors settle in
-120.9 ns against the model's 185.6 ns, and settle_error_pct is 53.5, so model_settling fails.
+In the CI run's fault check the transistors settle in 124.9 ns against the model's 172.4 ns,
+and settle_error_pct is 38.0, so model_settling fails (53.5 before the input stage and the
+dynamic cascode gates were changed).
 
 Two slips were tried first on the kick deck alone. Half the width (w=2u, 2 uA) left the
 transistors 5.6 mV off at t + 590 ns, so there was no settling time and the bench exited with

@@ -219,3 +219,131 @@ Each was fixed at its cause. The run named in the last column shows the fix.
        opens in force mode, so the hold neither slows the force path nor drifts by more than
        0.5 mV at 125 C.
      - Row mux_observe_recovery (mux).
+
+Review of the landed macro
+--------------------------
+
+A review of the landed macro read its netlists, benches, waveforms, controller and datasheet,
+and looked for rows that pass whatever the circuit does. Each case below got a run or a test
+that would have caught it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - RL-1
+     - At ff, 125 C and 3.6 V the followers' input cascode XMC1A had 19 mV across it against a
+       VDSAT of about 180 mV, and XM1A's drain sat 110 mV from XM3A's. The cascode gate rose
+       with a PTAT drop while da fell with temperature. No row saw it, because buffer_window
+       judges closed-loop gain and the divider sets the open-loop gain.
+     - serious
+     - Sink, input device and cascode do not fit under VGS2 at ff and 125 C, so the followers'
+       input devices have no cascode. XMC3A/B take their gate from replicas of XMC3A and XM2A,
+       which hold XM3A's drain at da like XM1A's, and the sinks are 8 um wide.
+     - Row buffer_saturation (least VDS - VDSAT over XM1A/B, XM2A/B, XM3A/B and XMC3A/B,
+       buffer_loop) at every corner, buffer_saturation_drawn in the drawn buffer's
+       configuration, and buffer_loop at the crossings of ``make crossings``.
+   * - RL-2
+     - With the controller never leaving normal mode, mux_observe_recovery and mux_force_exit
+       read 0 us and passed, ATEST and VOUT were printed in the test modes but judged by no row,
+       slew and cm_range proved no force entry, and the force-exit window ended at its own
+       reference point.
+     - serious
+     - A level is judged in every mode entered: ATEST in observe VBG within the bg_level
+       window, VOUT against the divider's gain times ATEST in force mode, VOUT back in normal
+       mode. Timed windows are 105 us, so a VOUT that never returns reads 105 us. The return
+       from observe VBG is timed too.
+     - Rows mux_observe_vbg_level, mux_observe_exit, mux_vbg_release, mux_observe_vout,
+       mux_normal_level and mux_force_level (mux) at every corner, cm_range_force_level, and
+       slew_force_level at slow. A copy of the mux deck with RST_N held low fails them.
+   * - RL-3
+     - The production test drove ATEST at 1.05 V while observe VOUT was still loaded (the source
+       fights VOUT through the observe switch, about 150 uA), then loaded 0xA4 from 0xA3, a
+       change of three mode bits, and no bench ran that sequence.
+     - serious
+     - The procedure goes through 0xA0 between test modes, presets the source before each load
+       (below each observe window, so that a switch that stays open fails the reading), turns
+       it off in observe modes, waits 100 us, and reads VOUT at its pin in force mode.
+     - mux bench, which runs the procedure's observe VOUT, normal, force and normal frames with
+       the procedure's source and meter (rows mux_observe_vout, mux_normal_level,
+       mux_force_level). Without the normal load the source pulls VOUT 26.9 mV low and
+       mux_normal_level fails.
+   * - RL-4
+     - Over the kick train VOUT rose 0.177 mV above its level before the first kick at
+       t + 950 ns after the tenth kick (0.188 mV at slow), most of kick_error. The 2.048 V range
+       would scale it by about three.
+     - minor
+     - Runs with ideal DAC switches, without Cbat and with 40 kicks showed that the charge
+       R_large passes during a kick returns through Cbat and pulls on x and da. R_large is now
+       4 MOhm and Cbat 2 pF, which halves the steady shift (0.087 against 0.163 mV after 40
+       kicks) and keeps the dynamic gates. Static gates would remove it too, but the
+       specification asks for the dynamically biased cascodes.
+     - Row kick_error at every corner (kick: 0.239, 0.266 and 0.228 mV, CI run), and the kick
+       experiments in the design notes.
+   * - RL-5
+     - The selects decoded the stored frame at the pins, so a load that changes several bits
+       (0xA5 to 0xA0, 0xA1 to 0xA2, 0xA3 to 0xA4) could pulse FORCE, SEL_VOUT or SEL_VBG. The
+       zero-delay RTL testbench could not see it. Select flops alone, the first repair, selected
+       a test mode in 15 of 16 random power-up states.
+     - serious
+     - Four select flops loaded from a decode of the shift register and four key flops, cleared
+       by RST_N. Each pin ANDs its flop with the stored key, the other selects' complements and
+       RST_N, whose changing inputs all move one way at a load.
+     - Row logic_bench: the testbench's gate-netlist run with random flop delays, where a select
+       may change once within 5 ns of a load, and the count of random key and select states
+       that set a pin (4 of 256). The first controller fails it with 988 failures.
+   * - RL-6
+     - With the testbench's power-up presets removed, TDO stayed X through the whole 20 us reset
+       and reset_unknown_outputs still read 0.
+     - minor
+     - TDO is gated by RST_N. The testbench checks every output whenever RST_N is low, and one
+       copy in the RTL run and every flop in the netlist run start unknown.
+     - Row logic_reset.
+   * - RL-7
+     - The flow timed setup only at the slow library and hold only at the fast one, and
+       ``make logic-bench`` exited 0 when the testbench reported failures.
+     - minor
+     - Each timing session reports setup and hold at its library. ``make logic-bench`` and
+       ``make flow`` fail on a missed figure; signoff's benches run the -figures targets,
+       because signoff reads no figure from a command that exits non-zero.
+     - Rows flow_setup, flow_hold_slow, flow_setup_fast and flow_hold; tac_shift_lsb_first is
+       still caught.
+   * - RL-8
+     - ``make`` on a fresh clone failed: the kick bench needs the drawn buffer's GDS and the
+       controller's compiled RTL, and the target built neither.
+     - minor
+     - The kick target builds the layout and the RTL first.
+     - ``make`` in a fresh clone, which prints the kick figures.
+   * - RL-9
+     - signoff/pending gave layout_rule_script a reason that read as if the part were built.
+     - minor
+     - The row names the specification's own script as not built, with its reason.
+     - signoff/pending, printed by every CI run.
+   * - RL-10
+     - Stale figures and comments: R2/R1 of 6.15 in the README and R-9, force tracking and the
+       window at slow called open, vbg's source resistance at 150 kOhm, the flow rows under
+       Typical and bg_loop labelled with an extracted buffer in the datasheet tables, DR-5
+       claiming power-up coverage from a run that uses the controller's reset view, vcp put at
+       AVDD - 1.7 V, the mux switch named in bg_loop that is not there, no word on driving
+       RST_N or on the DVDD pins' levels, and two noise figures left unexplained.
+     - minor
+     - Each corrected in its place. vbg's source resistance is 89 to 106 kOhm (an AC run of the
+       core at the fast and slow corners). The datasheet tables name an extracted cell only
+       where a bench's netlist holds it, and list the controller's rows apart.
+     - tests/test_datasheet_tables.py (a bench without the drawn cell, a bench without its
+       netlist), and this reading.
+   * - RL-11
+     - The whole CI took 25 to 32 minutes, 60 % of it in tc_trim.
+     - minor
+     - KLU for every run but the noise analyses, levels read at the operating point of the ac
+       and noise runs instead of a separate op, six temperatures in tc_trim instead of twelve
+       (the box within 0.5 ppm/C of the 15 C grid on every corner and supply run and the worst
+       mismatch sample), its level rows judged on the supply runs so that no extra run is made,
+       and the resistor noise check in a deck of its own.
+     - The CI run (16 min 42 s, 108 CPU minutes) and the CPU time of each bench in the design
+       notes.

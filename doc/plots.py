@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = "doc/plots.py"
 CORNERS = ("typical", "slow", "fast")
 COLOURS = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
-TEMPERATURES = (-40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125)
+# the sweep of benches/tc_trim.sp
+TEMPERATURES = (-40, -10, 35, 65, 95, 125)
 
 # kick.sp: ten kicks at 1 us fill the last 10 us of the run, and its level is taken 100 ns before
 KICK_TRAIN = 10e-6

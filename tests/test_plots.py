@@ -26,11 +26,11 @@ def test_kick_error_against_the_level_before_the_first_kick():
     assert time[-1] == pytest.approx(10.0)
 
 
-def test_tc_log_gives_twelve_temperatures_in_order():
+def test_tc_log_gives_six_temperatures_in_order():
     vout = plots.read_tc_log(SPEC / "tc_trim" / "typical_vdd_3.0" / "run.log")
-    assert len(vout) == len(plots.TEMPERATURES) == 12
+    assert len(vout) == len(plots.TEMPERATURES) == 6
     assert vout[0] == pytest.approx(1.2)
-    assert vout[-1] == pytest.approx(1.2011)
+    assert vout[-1] == pytest.approx(1.2005)
 
 
 def test_tc_runs_sorted_by_supply():

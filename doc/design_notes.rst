@@ -49,7 +49,7 @@ fixed (experiment, schematic buffer) gave 11.7 ppm/C at code 19 and a flattest c
 that flat curve to mid code, and the divider is 4 units over 26 (gain 1.1538), which lifts it
 to 1.200 V. The trimmed output became a shallow arch with its top near 65 C, 15.8 ppm/C at
 typical (tc_trim, typical, 3.3 V, signoff sim). With the bipolars split into more instances (see
-Untrimmed spread below) R2/R1 is 6.82 at code 16, and the figure is 13.9 ppm/C (tc_trim,
+Untrimmed spread below) R2/R1 is 6.82 at code 16, and the figure is 14.1 ppm/C (tc_trim,
 typical, 3.3 V, CI run).
 
 Trim polarity
@@ -333,8 +333,9 @@ while its mean error over the train is -5.7 mV. The kick charge is returned duri
 recovery, while the error is large, and not through a standing error. The same dynamic model
 with a linear transfer of the sweep's slope also ends settled (+0.045 mV) but settles in
 206.7 ns instead of 185.6 ns, so the class-AB shape of the sweep is worth 11 % of the settling
-time (model, parameters of the run above). tests/test_model_kick.py holds the model to this
-case with the run's figures typed in.
+time (model, on the parameters of the model bench's run before the input stage and the dynamic
+cascode gates were changed). tests/test_model_kick.py holds the model to this case with those
+figures typed in.
 
 DC sweep against the transistor kick
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -981,8 +982,8 @@ Corner crossings
 ``make crossings`` runs each block's shortest benches outside signoff on the schematic netlists,
 three at a time, with the kit's corner sections set directly. Supplies are 3.0 V and 1.08 V at
 the hot and low-supply crossings, 3.6 V and 1.32 V at ff and -40 C, and 3.3 V and 1.2 V
-otherwise. Every run below reached its end (build/crossings/summary.txt, from the netlists of
-this release).
+otherwise. Every run in the first table reached its end (build/crossings/summary.txt, from the
+netlists before the followers lost their input cascodes and R_large went to 4 MOhm).
 
 .. list-table::
    :header-rows: 1
@@ -1055,9 +1056,62 @@ this release).
 Every row of the macro holds at the crossings except the normal-mode window (row buffer_window,
 100 mV from V0 to the nearer edge), which misses at the two ss crossings. Its lower edge sits
 at 0.955 V and 0.960 V there, against V0 of 1.039 V and 1.038 V. VOUT is still in regulation,
-but the margin for offset and ripple is 78 to 84 mV. The case is listed in signoff/pending
-(crossing_window) and is not mended yet. Observe recovery is 0 us at every crossing, and no
-run stopped.
+but the margin for offset and ripple is 78 to 84 mV. Observe recovery is 0 us at every
+crossing, and no run stopped.
+
+With the present netlists, cm_range and buffer_loop were run again at every crossing. The
+crossing script had to learn the controller's includes and its lv MOS first, because since the
+controller entered the macro it stopped cm_range and mux at once ("Could not find include
+file misabref_tac.inc"). Every run reached its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Window margin (mV)
+     - Force tracking (mV)
+     - Least VDS - VDSAT (mV)
+     - buffer_loop PM (deg)
+   * - ss, 125 C, 3.0 V
+     - 104.3
+     - 5.0
+     - 71.5
+     - 71.7
+   * - ff, -40 C, 3.6 V
+     - 215.7
+     - 5.5
+     - 162.8
+     - 71.6
+   * - ff, 125 C, 3.0 V
+     - 199.3
+     - 5.5
+     - 126.4
+     - 71.3
+   * - sf, 27 C
+     - 136.6
+     - 5.0
+     - 97.7
+     - 71.8
+   * - fs, 27 C
+     - 186.6
+     - 4.4
+     - 138.6
+     - 71.7
+   * - ff, passives wcs, 27 C
+     - 227.0
+     - 4.5
+     - 173.8
+     - 73.1
+   * - ss, passives bcs, 27 C
+     - **98.2**
+     - 5.0
+     - 63.4
+     - 70.1
+
+The wider sinks moved the window's lower edge down by about 20 mV, and the input stage keeps at
+least 63 mV of saturation margin at every crossing. The window still misses its own 100 mV at
+ss with bcs passives, 98.2 mV, with its lower edge at 0.940 V against V0. That case stays in
+signoff/pending (crossing_window).
 
 Design failures
 ---------------
@@ -1250,7 +1304,7 @@ Force pair breaking the follower
    mode the followers' bias, their cascode gate and the gates da and db are switched off, so
    the class-AB path leaves the output to the force pair. Force tracking went from 29 mV to
    1.9 mV at fast (cm_range, DC sweep at the time). With the final force stage and the
-   quasi-static ramp it is 5.0, 4.9 and 7.8 mV at typical, slow and fast (cm_range, CI run).
+   quasi-static ramp it is 4.7, 4.5 and 7.8 mV at typical, slow and fast (cm_range, CI run).
 
 Untrimmed spread of 21.5 mV sigma
    Over 30 samples at typical the untrimmed VOUT spread with a sigma of 21.5 mV, so mean plus

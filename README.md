@@ -187,8 +187,10 @@ is listed in signoff/pending with its reason.
 
 signoff/pending lists every open row with its best figure, and each part not built yet.
 
-* The normal-mode input window misses its own 100 mV margin at two block crossings outside
-  signoff (78 mV at ss MOS with bcs passives, 84 mV at ss, 125 C and 3.0 V).
+* The normal-mode input window misses its own 100 mV margin at one block crossing outside
+  signoff (98.2 mV at ss MOS with bcs passives, 27 C).
+* The specification's own script for LU.b and the wide-metal spacing is not built; signoff's drc
+  check judges both rules with the kit's deck.
 * buffer_gain (75 dB) is a stretch row; the buffer's open-loop gain is 48 to 49 dB.
 * model_inl (0.25 LSB) is a stretch row. The model predicts 3.4 LSB for a SAR whose first bit
   decisions come 80 ns apart, because the reference is still several mV low when the first

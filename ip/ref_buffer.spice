@@ -1,9 +1,8 @@
 * ref_buffer: super class-AB reference buffer, non-inverting gain 1.154 set by an rppd divider
 * Class-AB input pair of cross-coupled flipped-voltage followers (FVF) whose cross-coupled
 * devices are cascoded, adaptively biased PMOS load at x and adaptively biased tail (the FVF
-* sinks m2a, m2b) mirrored with
-* factors B = 8 and B/2 into a cascoded output branch whose cascode gates follow x and da
-* through Cbat and sit at vcp and vcn through R_large. The divider runs from fb (joined to
+* sinks m2a, m2b) mirrored with factors B = 8 and B/2 into a cascoded output branch whose
+* cascode gates follow x and da through Cbat and sit at vcp and vcn through R_large. The divider runs from fb (joined to
 * out at the macro, so that a loop probe has a place there) to tap and avss.
 * A PMOS input pair, switched on only by force_hv, carries the force-mode range.
 .subckt ref_buffer avdd avss inp out fb ibias force_hv

@@ -58,35 +58,38 @@ let vbg_final = v(xdut.vbg)[length(v(xdut.vbg)) - 1]
 
 * Each return is the time from the load until VOUT stays within 1 mV of its reference, with the
 * last crossing interpolated. Every window is 105 us, so a VOUT that never returns reads 105 us
-* and fails the 100 us rows.
-
-* observe VBG entered with ATEST at 0 V behind 100 pF
+* and fails the 100 us rows. The returns are from observe VBG entered with ATEST at 0 V behind
+* 100 pF (against VOUT before it), from observe VBG to normal mode, and from force mode left with
+* ATEST still driven (both against the final level).
 meas tran vout_ref find v(vout) at=59.9u
-let error = abs(v(vout) - vout_ref)
-let outside = (error gt 1m)*(time ge 60u)*(time le 165u)
-let last = vecmax(index*outside)
-let observe_recovery_us = 0
-if last > 0
-  let crossing = time[last]
-  if error[last + 1] le 1m
-    let crossing = time[last] + (error[last] - 1m)/(error[last] - error[last + 1])*(time[last + 1] - time[last])
-  end
-  let observe_recovery_us = (crossing - 60u)*1e6
-end
 meas tran atest_observed_v find v(atest) at=164u
-
-* back to normal mode from observe VBG
-let error = abs(v(vout) - vout_final_v)
-let outside = (error gt 1m)*(time ge 165u)*(time le 270u)
-let last = vecmax(index*outside)
-let observe_exit_us = 0
-if last > 0
-  let crossing = time[last]
-  if error[last + 1] le 1m
-    let crossing = time[last] + (error[last] - 1m)/(error[last] - error[last + 1])*(time[last + 1] - time[last])
+let load_at = vector(3)
+let load_at[0] = 60u
+let load_at[1] = 165u
+let load_at[2] = 465u
+let reference = vector(3)
+let reference[0] = vout_ref
+let reference[1] = vout_final_v
+let reference[2] = vout_final_v
+let returns_us = vector(3)
+foreach k 0 1 2
+  let error = abs(v(vout) - reference[$k])
+  let outside = (error gt 1m)*(time ge load_at[$k])*(time le load_at[$k] + 105u)
+  let last = vecmax(index*outside)
+  let returns_us[$k] = 0
+  if last > 0
+    let crossing = time[last]
+    if last < length(time) - 1
+      if error[last + 1] le 1m
+        let crossing = time[last] + (error[last] - 1m)/(error[last] - error[last + 1])*(time[last + 1] - time[last])
+      end
+    end
+    let returns_us[$k] = (crossing - load_at[$k])*1e6
   end
-  let observe_exit_us = (crossing - 165u)*1e6
 end
+let observe_recovery_us = returns_us[0]
+let observe_exit_us = returns_us[1]
+let force_exit_recovery_us = returns_us[2]
 
 * vbg with the tester driving ATEST at 1.10 V: an observe switch left closed pulls it up
 meas tran vbg_driven find v(xdut.vbg) at=264u
@@ -102,8 +105,9 @@ meas tran vout_normal find v(vout) at=299u
 let normal_error_mv = 1000*abs(vout_normal - vout_final_v)
 print vout_ref observe_recovery_us atest_observed_v observe_exit_us vbg_release_mv observe_vout_error_mv normal_error_mv
 
-* force mode: VOUT at the pin against the divider's gain times ATEST at each step
-foreach sample 307u 313u 319u 325u 331u
+* force mode: VOUT at the pin against the divider's gain times ATEST at each step, and at 0.8 V
+* in the second force visit, just before normal mode is loaded with ATEST still driven
+foreach sample 307u 313u 319u 325u 331u 464u
   meas tran vout_step find v(vout) at=$sample
   meas tran tap_step find v(xdut.xbuf.tap) at=$sample
   meas tran atest_step find v(atest) at=$sample
@@ -116,26 +120,6 @@ meas tran vout_normal find v(vout) at=439u
 let normal_error_mv = 1000*abs(vout_normal - vout_final_v)
 print normal_error_mv
 
-* force again, ATEST at 0.8 V and still driven when normal mode is loaded at 465 us
-meas tran vout_step find v(vout) at=464u
-meas tran tap_step find v(xdut.xbuf.tap) at=464u
-meas tran atest_step find v(atest) at=464u
-let force_error_mv = 1000*abs(vout_step - vout_step/tap_step*atest_step)
-print atest_step force_error_mv
-
-let error = abs(v(vout) - vout_final_v)
-let outside = (error gt 1m)*(time ge 465u)
-let last = vecmax(index*outside)
-let force_exit_recovery_us = 0
-if last > 0
-  let crossing = time[last]
-  if last < length(time) - 1
-    if error[last + 1] le 1m
-      let crossing = time[last] + (error[last] - 1m)/(error[last] - error[last + 1])*(time[last + 1] - time[last])
-    end
-  end
-  let force_exit_recovery_us = (crossing - 465u)*1e6
-end
 print force_exit_recovery_us vout_final_v
 .endc
 .end

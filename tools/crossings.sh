@@ -32,9 +32,8 @@ run_one() {
   rm -rf "$dir"
   mkdir -p "$dir"
 
-  # The seed line goes after the title, because kit_run.sh drops a deck's first line.
-  sed '1a .option seed=1' "$snapshot/benches/$bench.sp" > "$dir/$bench.sp"
-  "$snapshot/tools/kit_run.sh" "$dir" "$dir/$bench.sp" "$mos" "$passives" "$temp" "$vdd" "$dvdd" "$@" || status=$?
+  "$snapshot/tools/kit_run.sh" "$dir" "$snapshot/benches/$bench.sp" "$mos" "$passives" "$temp" "$vdd" "$dvdd" "$@" \
+    || status=$?
   echo "$status" > "$dir/exit_status"
   echo "$(date +%T) $crossing $bench exit $status"
 }

@@ -8,18 +8,14 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 kit=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice
 mkdir -p "$dir"
 
-# The deck with its own includes (the controller's views) written in, from beside it or from
-# benches/, and $ROOT taken as the project's root, as signoff does.
+# The deck with its own includes (the controller's views) written in, and $ROOT taken as the
+# project's root, as signoff does.
 expand() {
   local file=$1 line
   while IFS= read -r line; do
     case "$line" in
       .include\ ../ip/*) echo "$line" ;;
-      .include\ *)
-        local name=${line#.include } found
-        found="$(dirname "$file")/$name"
-        [ -f "$found" ] || found=$root/benches/$name
-        expand "$found" ;;
+      .include\ *) expand "$(dirname "$file")/${line#.include }" ;;
       *) echo "$line" ;;
     esac
   done < "$file"
@@ -33,7 +29,7 @@ printf 'set num_threads=1\nosdi %s/osdi/psp103.osdi\nosdi %s/osdi/psp103_nqs.osd
   for lib in RES:res CAP:cap HBT:hbt; do
     echo ".lib $kit/models/corner${lib%%:*}.lib ${lib##*:}_$rc"
   done
-  echo ".option method=gear reltol=1e-4 klu"
+  echo ".option seed=1 method=gear reltol=1e-4 klu"
   echo ".temp $temp"
   echo ".param vdd=$vdd dvdd=$dvdd"
   for param in "$@"; do echo ".param $param"; done

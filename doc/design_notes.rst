@@ -1116,6 +1116,30 @@ signoff/pending (crossing_window).
 Design failures
 ---------------
 
+Kick train pump
+   Over the kick train VOUT rose 0.177 mV at typical above its level before the first kick, by
+   t + 950 ns after the tenth kick. The charge R_large passed during each kick returned through
+   Cbat and pulled on x and da between the kicks. R_large went from 1 to 4 MOhm and Cbat from
+   1 to 2 pF (see Kick train pump under Python model). A first try with 4 pF left a 16 us pole
+   still settling before the first kick, and kick_drift read 0.137 mV against 0.1.
+
+Operating point moved with the transient op's step
+   With the transient operating point's steps at 20 ns instead of 10 ns, to save CPU time,
+   bg_loop_pm at typical moved by 1.4 degrees and psrr by 10.5 dB while every printed level held
+   (see Simulator practice). The steps stay at 10 ns.
+
+Crossing runs stopped on the controller's include
+   Since the controller entered the macro, ``make crossings`` stopped cm_range and mux at once
+   ("Could not find include file misabref_tac.inc"), because kit_run.sh made only the ip
+   includes absolute. It now writes the deck's own includes in, takes $ROOT as the project and
+   loads the lv MOS corner for the controller's buffers.
+
+Datasheet tables naming an extracted buffer in bg_loop
+   The table generator labelled every schematic bench "schematic, ref_buffer extracted",
+   bg_loop too, which holds no buffer, and printed the controller's figures under Typical. It
+   now names an extracted cell only where the bench's netlist holds it, and lists the rows of
+   benches without an analog corner in a table of their own.
+
 Follower cascodes in triode when hot
    An operating point at ff, 125 C and 3.6 V put 19 mV across XMC1A against a VDSAT of about
    180 mV, and XM1A's drain 110 mV from XM3A's. No row saw it, because buffer_window judges the

@@ -55,6 +55,10 @@ IPROBE 0 out DC 0 AC 0
 * extracted buffer, whose instances are renumbered, cannot give.
 EDA pda 0 xbuf.da 0 1
 EDB pdb 0 xbuf.db 0 1
+EHA pha 0 xbuf.ha 0 1
+EHB phb 0 xbuf.hb 0 1
+ECA pca 0 xbuf.ca 0 1
+ECB pcb 0 xbuf.cb 0 1
 ESA psa 0 xbuf.sa 0 1
 ESB psb 0 xbuf.sb 0 1
 EC3A pc3a 0 xbuf.c3a 0 1
@@ -64,14 +68,25 @@ EY py 0 xbuf.y 0 1
 EVCNI pvcni 0 xbuf.vcni 0 1
 EINP pinp 0 bufin 0 1
 ETAP ptap 0 xbuf.tap 0 1
-XP1A pda pinp psa 0 sg13_hv_nmos w=20u l=2u
-XP1B pdb ptap psb 0 sg13_hv_nmos w=20u l=2u
+EAVDD pavdd 0 avdd 0 1
+EIBIAS pibias 0 ib_buf 0 1
+EIBG pibg 0 xbuf.ibg 0 1
+XP1A pca pinp psa 0 sg13_hv_nmos w=20u l=2u
+XP1B pcb ptap psb 0 sg13_hv_nmos w=20u l=2u
+XPC1A pha pvcni pca 0 sg13_hv_nmos w=8u l=0.5u
+XPC1B phb pvcni pcb 0 sg13_hv_nmos w=8u l=0.5u
 XP2A psa pda 0 0 sg13_hv_nmos w=8u l=4u
 XP2B psb pdb 0 0 sg13_hv_nmos w=8u l=4u
 XP3A pc3a pinp psb 0 sg13_hv_nmos w=20u l=2u
 XP3B pc3b ptap psa 0 sg13_hv_nmos w=20u l=2u
 XPC3A px pvcni pc3a 0 sg13_hv_nmos w=8u l=0.5u
 XPC3B py pvcni pc3b 0 sg13_hv_nmos w=8u l=0.5u
+XPLA pavdd pha pda 0 sg13_hv_nmos w=4u l=1u
+XPLB pavdd phb pdb 0 sg13_hv_nmos w=4u l=1u
+XPLSA pda pibias 0 0 sg13_hv_nmos w=2u l=4u
+XPLSB pdb pibias 0 0 sg13_hv_nmos w=2u l=4u
+XPIA pha pibg pavdd pavdd sg13_hv_pmos w=2u l=4u
+XPIB phb pibg pavdd pavdd sg13_hv_pmos w=2u l=4u
 
 * voltmeter: a kit resistor whose terminal voltage the model reports after the ac run, so that
 * no separate op run repeats the transient operating point
@@ -107,19 +122,28 @@ foreach cw 129.1u 134.2u
   let vout_v = @n.xvout.nr1[v]
   print vout_v
 
-  * least VDS - VDSAT over the probes, in the order xp1a xp1b xp2a xp2b xp3a xp3b xpc3a xpc3b
-  let margins = vector(8)
+  * least VDS - VDSAT over the probes, in the order xp1a xp1b xpc1a xpc1b xp2a xp2b xp3a
+  * xp3b xpc3a xpc3b xpla xplb xplsa xplsb xpia xpib. The kit's PMOS gives both as magnitudes.
+  let margins = vector(16)
   let margins[0] = @n.xp1a.nsg13_hv_nmos[vds] - @n.xp1a.nsg13_hv_nmos[vdss]
   let margins[1] = @n.xp1b.nsg13_hv_nmos[vds] - @n.xp1b.nsg13_hv_nmos[vdss]
-  let margins[2] = @n.xp2a.nsg13_hv_nmos[vds] - @n.xp2a.nsg13_hv_nmos[vdss]
-  let margins[3] = @n.xp2b.nsg13_hv_nmos[vds] - @n.xp2b.nsg13_hv_nmos[vdss]
-  let margins[4] = @n.xp3a.nsg13_hv_nmos[vds] - @n.xp3a.nsg13_hv_nmos[vdss]
-  let margins[5] = @n.xp3b.nsg13_hv_nmos[vds] - @n.xp3b.nsg13_hv_nmos[vdss]
-  let margins[6] = @n.xpc3a.nsg13_hv_nmos[vds] - @n.xpc3a.nsg13_hv_nmos[vdss]
-  let margins[7] = @n.xpc3b.nsg13_hv_nmos[vds] - @n.xpc3b.nsg13_hv_nmos[vdss]
+  let margins[2] = @n.xpc1a.nsg13_hv_nmos[vds] - @n.xpc1a.nsg13_hv_nmos[vdss]
+  let margins[3] = @n.xpc1b.nsg13_hv_nmos[vds] - @n.xpc1b.nsg13_hv_nmos[vdss]
+  let margins[4] = @n.xp2a.nsg13_hv_nmos[vds] - @n.xp2a.nsg13_hv_nmos[vdss]
+  let margins[5] = @n.xp2b.nsg13_hv_nmos[vds] - @n.xp2b.nsg13_hv_nmos[vdss]
+  let margins[6] = @n.xp3a.nsg13_hv_nmos[vds] - @n.xp3a.nsg13_hv_nmos[vdss]
+  let margins[7] = @n.xp3b.nsg13_hv_nmos[vds] - @n.xp3b.nsg13_hv_nmos[vdss]
+  let margins[8] = @n.xpc3a.nsg13_hv_nmos[vds] - @n.xpc3a.nsg13_hv_nmos[vdss]
+  let margins[9] = @n.xpc3b.nsg13_hv_nmos[vds] - @n.xpc3b.nsg13_hv_nmos[vdss]
+  let margins[10] = @n.xpla.nsg13_hv_nmos[vds] - @n.xpla.nsg13_hv_nmos[vdss]
+  let margins[11] = @n.xplb.nsg13_hv_nmos[vds] - @n.xplb.nsg13_hv_nmos[vdss]
+  let margins[12] = @n.xplsa.nsg13_hv_nmos[vds] - @n.xplsa.nsg13_hv_nmos[vdss]
+  let margins[13] = @n.xplsb.nsg13_hv_nmos[vds] - @n.xplsb.nsg13_hv_nmos[vdss]
+  let margins[14] = @n.xpia.nsg13_hv_pmos[vds] - @n.xpia.nsg13_hv_pmos[vdss]
+  let margins[15] = @n.xpib.nsg13_hv_pmos[vds] - @n.xpib.nsg13_hv_pmos[vdss]
   let margins = 1e3*margins
   let sat_margin_mv = vecmin(margins)
-  echo saturation margins in mV, xp1a to xpc3b: $&margins
+  echo saturation margins in mV, xp1a to xpib: $&margins
   print sat_margin_mv
 
   let vy = v(fb)

@@ -22,8 +22,9 @@ let vout_v = vout_before
 let drift_mv = abs(vout_before - vout_early)*1000
 let vbg_v = vbg_before
 
-* error 500 ns after each kick, worst of ten
+* error 500 ns after each kick, and 80 ns after, where a SAR decides its first bits: worst of ten
 let kick_error_mv = 0
+let kick_early_mv = 0
 let k = 0
 while k < 10
   let t_sample = tkick + k*1u + 500n
@@ -32,6 +33,12 @@ while k < 10
   if error_mv > kick_error_mv
     let kick_error_mv = error_mv
   end
+  let t_sample = tkick + k*1u + 80n
+  meas tran vout_sample find v(vout) at=$&t_sample
+  let error_mv = abs(vout_sample - vout_before)*1000
+  if error_mv > kick_early_mv
+    let kick_early_mv = error_mv
+  end
   let k = k + 1
 end
 
@@ -39,7 +46,7 @@ let t_end = tkick + 10u
 meas tran iavdd_avg avg i(vavdd) from=$&tkick to=$&t_end
 let iavdd_ua = -iavdd_avg*1e6
 
-print vout_v vbg_v drift_mv kick_error_mv iavdd_ua
+print vout_v vbg_v drift_mv kick_error_mv kick_early_mv iavdd_ua
 
 * waveform for the datasheet
 set wr_singlescale

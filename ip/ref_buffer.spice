@@ -1,10 +1,11 @@
 * ref_buffer: super class-AB reference buffer, non-inverting gain 1.154 set by an rppd divider
-* Class-AB input pair of cross-coupled flipped-voltage followers (FVF) whose cross-coupled
-* devices are cascoded, adaptively biased PMOS load at x and adaptively biased tail (the FVF
-* sinks m2a, m2b) mirrored with factors B = 8 and B/2 into a cascoded output branch whose
-* cascode gates follow x and da through Cbat and sit at vcp and vcn through R_large. The divider runs from fb (joined to
-* out at the macro, so that a loop probe has a place there) to tap and avss.
-* A PMOS input pair, switched on only by force_hv, carries the force-mode range.
+* Class-AB input pair of cross-coupled cascoded flipped-voltage followers (CFVF). Each follower's
+* input device reaches its high node ha (hb) through a cascode, and a source follower shifts ha
+* down onto the sink's gate da (db). The PMOS load at x and the FVF sinks m2a, m2b, which form the
+* adaptive tail, are mirrored with factors B = 8 and B/2 into a cascoded output branch whose
+* cascode gates follow x and da through Cbat and sit at vcp and vcn through R_large. The divider
+* runs from fb (joined to out at the macro, so that a loop probe has a place there) to tap and
+* avss. A PMOS input pair, switched on only by force_hv, carries the force-mode range.
 .subckt ref_buffer avdd avss inp out fb ibias force_hv
 
 * bias from the core: ibias is 4 uA PTAT
@@ -12,32 +13,44 @@ XMNB ibias ibias avss avss sg13_hv_nmos w=4u l=4u    ; reference diode, 4 uA
 XMNP vbp ibias avss avss sg13_hv_nmos w=2u l=4u      ; 2 uA into the PMOS reference
 XMPB vbp vbp avdd avdd sg13_hv_pmos w=2u l=4u        ; PMOS reference, 2 uA
 XMPC vcni ibg avdd avdd sg13_hv_pmos w=2u l=4u       ; 2 uA for the cascode gate stack, off in force mode
-XMDC1 vcni vcni vcnm avss sg13_hv_nmos w=8u l=0.5u   ; replica of XMC3A at its 2 uA
-XMDC2 vcnm vcnm avss avss sg13_hv_nmos w=4u l=4u     ; replica of XM2A at half its current, so XM3A's drain sits at da like XM1A's
+XMDC1 vcni vcni vcnm avss sg13_hv_nmos w=8u l=0.5u   ; replica of XMC1A and XMC3A at their 2 uA
+XMDC2 vcnm vcnm avss avss sg13_hv_nmos w=4u l=4u     ; replica of XM2A at half its current, so ca and c3a sit at VGS2
 XMPN vcn vbp avdd avdd sg13_hv_pmos w=1u l=4u        ; 1 uA for the output NMOS cascode gate
 XMDN vcn vcn avss avss sg13_hv_nmos w=1u l=10u       ; weak diode, vcn about 1.1 V: XMNO's drain near XM2A's
 XMNN vcp ibias avss avss sg13_hv_nmos w=1u l=4u      ; 1 uA for the output PMOS cascode gate
 XMDP vcp vcp avdd avdd sg13_hv_pmos w=1u l=40u       ; weak diode, vcp 2.1 to 2.8 V below AVDD: XMPO keeps about 1.2 V of drain room
 
-* flipped-voltage follower a (inp) and b (tap), 2 uA each from PMOS sources
-XMIA da ibg avdd avdd sg13_hv_pmos w=2u l=4u         ; Ib of follower a, equal to the reference
-XMIB db ibg avdd avdd sg13_hv_pmos w=2u l=4u         ; Ib of follower b
+* cascoded flipped-voltage follower a (inp) and b (tap), 2 uA each from PMOS sources
+XMIA ha ibg avdd avdd sg13_hv_pmos w=2u l=4u         ; Ib of follower a, equal to the reference
+XMIB hb ibg avdd avdd sg13_hv_pmos w=2u l=4u         ; Ib of follower b
 XMIS ibg force_hv vbp avdd sg13_hv_pmos w=2u l=0.4u  ; passes vbp to the Ib gates in normal mode
 XMIU ibg fbar avdd avdd sg13_hv_pmos w=2u l=0.4u     ; force mode: Ib off, so the followers leave the output to the force pair
 XMCU vcni force_hv avss avss sg13_hv_nmos w=1u l=0.45u ; force mode: cascodes off, no class-AB current into x
 XMDUA da force_hv avss avss sg13_hv_nmos w=1u l=0.45u ; force mode: holds XMNO and XM2A off
 XMDUB db force_hv avss avss sg13_hv_nmos w=1u l=0.45u ; same for XM2B
-* The followers' input devices have no cascode: XM2A, XM1A and a cascode would have to fit under
-* VGS2, and at ff and 125 C that leaves about 0.14 V for three saturation margins.
-XM1A da inp sa avss sg13_hv_nmos w=20u l=2u          ; input follower, 40 um2 for offset, weak inversion
-XM1B db tap sb avss sg13_hv_nmos w=20u l=2u          ; same as XM1A
+XMHUA ha force_hv avss avss sg13_hv_nmos w=1u l=0.45u ; force mode: level shift off, so it does not fight XMDUA
+XMHUB hb force_hv avss avss sg13_hv_nmos w=1u l=0.45u ; same for XMLB
+XMC1A ha vcni ca avss sg13_hv_nmos w=8u l=0.5u       ; input cascode, equal to XMC3A: holds ca at VGS2, where c3a is
+XMC1B hb vcni cb avss sg13_hv_nmos w=8u l=0.5u       ; same as XMC1A
+XM1A ca inp sa avss sg13_hv_nmos w=20u l=2u          ; input follower, 40 um2 for offset, weak inversion
+XM1B cb tap sb avss sg13_hv_nmos w=20u l=2u          ; same as XM1A
 XM2A sa da avss avss sg13_hv_nmos w=8u l=4u          ; follower sink and adaptive tail: carries Ib + i3b; wide for a small VDSAT, which sets the lower window edge VGS1 + VDSAT2
 XM2B sb db avss avss sg13_hv_nmos w=8u l=4u          ; same as XM2A, carries Ib + i3a
+
+* Level shift: ha sits VGSL (0.76 to 0.95 V) above da, which gives the cascode its room. XCLSA
+* ties ha to da above the follower's pole gm/C(da), so the follower's own loop keeps da as its
+* one dominant node; without it the loop peaks by about 8 dB.
+XMLA avdd ha da avss sg13_hv_nmos w=4u l=1u          ; level-shift follower, weak inversion for gm at 2 uA
+XMLB avdd hb db avss sg13_hv_nmos w=4u l=1u          ; same as XMLA
+XMLSA da ibias avss avss sg13_hv_nmos w=2u l=4u      ; its sink, half of XMNB: 2 uA PTAT
+XMLSB db ibias avss avss sg13_hv_nmos w=2u l=4u      ; same as XMLSA
+XCLSA ha da cap_cmim w=25.8u l=25.8u                 ; 1 pF: more costs the buffer phase margin, less peaks the loop
+XCLSB hb db cap_cmim w=25.8u l=25.8u                 ; same as XCLSA
 
 * cross-coupled class-AB pair: gate on one input, source on the other follower's node
 XM3A c3a inp sb avss sg13_hv_nmos w=20u l=2u         ; same as XM1A, so i3a = Ib at balance
 XM3B c3b tap sa avss sg13_hv_nmos w=20u l=2u         ; same as XM1A
-XMC3A x vcni c3a avss sg13_hv_nmos w=8u l=0.5u       ; cascode, holds XM3A's drain at da, where XM1A's drain is
+XMC3A x vcni c3a avss sg13_hv_nmos w=8u l=0.5u       ; cascode, holds XM3A's drain at ca, where XM1A's drain is
 XMC3B y vcni c3b avss sg13_hv_nmos w=8u l=0.5u       ; same as XMC3A
 XMPX x x avdd avdd sg13_hv_pmos w=8u l=1u            ; adaptive load: diode carrying i3a, and 40 uA in force mode
 XMPY y y avdd avdd sg13_hv_pmos w=8u l=1u            ; same as XMPX, so both pairs see equal drains

@@ -28,6 +28,8 @@ GROUP_GAP = 2.0        # between groups of devices
 WELL_GAP = 3.0         # NWell to NWell at another potential
 TRACK_SPACE = 0.4      # Metal3 track to track, above the wide-metal space
 WIDE_NETS = {"out": 1.0, "po": 1.0, "ft": 1.0, "no": 0.6, "avss": 1.0}
+# internal nets that the benches probe by name, labelled on their tracks
+PROBED = {"ha", "hb", "ca", "cb", "da", "db", "sa", "sb", "c3a", "c3b", "x", "y", "vcni", "ibg", "tap"}
 SEGMENT_MAX = 40.0     # a long resistor is cut into equal series segments no longer than this
 RES_PITCH = 1.4        # resistor columns
 DIVIDER_DUMMIES = 1    # dummy units at each end of the divider
@@ -196,6 +198,8 @@ class Layout:
                 pin = db.DBox(left, ty - width / 2, left + 0.5, ty + width / 2)
                 self.top.shapes(self.layout.layer(LAYERS["Metal3"][0], PIN)).insert(pin)
                 self.label(self.top, "Metal3", net, left + 0.25, ty)
+            elif net in PROBED:
+                self.label(self.top, "Metal3", net, min(xs), ty)
 
     # vias
     def stack(self, cv, x, y, top):
@@ -457,6 +461,17 @@ class AvssRiser(Special):
         return x + 0.6
 
 
+class RailRiser(Special):
+    """A riser from a PMOS row's rail to the channel, for a net that NMOS terminals take there too."""
+
+    def __init__(self, net):
+        self.net = net
+
+    def draw(self, layout, cv, x):
+        layout.spot(cv, x + 0.3, -RAIL_GAP - RAIL_H / 2, self.net, "above")
+        return x + 0.6
+
+
 class WellTie(Special):
     """A well tie beside a group, on its own net (a well that is not at avdd)."""
 
@@ -491,10 +506,13 @@ def build(netlist):
         cc += unit[::-1] if j % 2 else unit
     no, fo, fd = f("XMNO"), f("XMFO"), f("XMFD")
     nmos = [
-        f("XMNB") + f("XMNP") + f("XMNN"), f("XMDN"), f("XMDC1"), f("XMDC2"),
-        f("XMDUA") + f("XMCU"), f("XMDUB") + f("XMFIN"),
-        f("XMC3B"), f("XMC3A"),
+        f("XMNB") + f("XMNP") + f("XMNN"), ends(f("XMLSA") + f("XMLSB"), "avss"), f("XMDN"), f("XMDC1"), f("XMDC2"),
+        f("XMDUA") + f("XMCU"), f("XMDUB") + f("XMFIN"), f("XMHUA") + f("XMHUB"),
+        # the followers' cascodes and level shifts mirrored about the input array, so that both
+        # halves see the same neighbours
+        [dummy(f("XMLA")[0], "avss")] + f("XMLA") + f("XMC1A") + f("XMC3B"),
         ends(cc, "avss"),
+        f("XMC3A") + f("XMC1B") + f("XMLB") + [dummy(f("XMLB")[0], "avss")],
         # XMNO's fingers on both sides of XM2A and XM2B
         [dummy(no[0], "avss")] + no[:1], f("XM2A"), no[1:-1], f("XM2B"), no[-1:] + [dummy(no[0], "avss")],
         f("XMCNO"),
@@ -506,7 +524,7 @@ def build(netlist):
     force_pair = [finger for i in range(len(fa)) for finger in ((fa[i], fb[i]) if i % 2 == 0 else (fb[i], fa[i]))]
     po = f("XMPO")
     pmos = [
-        ("avdd", [f("XMDP"), f("XMPN"), f("XMIA") + f("XMPB"), f("XMPC") + f("XMIB"),
+        ("avdd", [RailRiser("avdd"), f("XMDP"), f("XMPN"), f("XMIA") + f("XMPB"), f("XMPC") + f("XMIB"),
                   f("XMIU") + f("XMIS") + f("XMFS") + f("XMFU") + f("XMFIP"), f("XMFT")]),
         ("ft", [ends(force_pair, "ft"), WellTie("ft", fa[0].wf)]),
         ("avdd", [ends(interleave(po, f("XMPX") + f("XMPY")), "avdd"), f("XMCPO")]),

@@ -13,6 +13,7 @@ crossings=(
   "fs_typ_27c_3v3 fs typ 27 3.3 1.2"
   "ff_wcs_27c_3v3 ff wcs 27 3.3 1.2"
   "ss_bcs_27c_3v3 ss bcs 27 3.3 1.2"
+  "ss_bcs_125c_3v0 ss bcs 125 3.0 1.08"
 )
 
 # longest first, so that the last runs to start are short ones
@@ -20,6 +21,7 @@ benches=(
   buffer_force
   cm_range
   buffer_loop
+  follower_loop
   "startup ramp=10u order=0"
   mux
   bg_loop

@@ -347,3 +347,88 @@ that would have caught it.
        and the resistor noise check in a deck of its own.
      - The CI run (16 min 42 s, 108 CPU minutes) and the CPU time of each bench in the design
        notes.
+
+Cascoded followers' return
+--------------------------
+
+The plan of the buffer's input stage with the followers' cascodes back (doc/plan.rst, Reference
+buffer input stage) went to three reviewers who had no part in it and got only the
+specification, the first plan and the changed section. One hunted faults in ordinary operation,
+one at limits and mode changes, and one against the budgets. They worked cases by hand on the
+kit's model cards, on ngspice runs of single kit devices, and on one-follower decks that they
+built from the plan's tables. None of them simulated the project's netlists. They found no
+serious fault, and the plan was fixed as below before the netlist changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - CF-1
+     - The plan put the level shift's doublet between 5 and 15 MHz, above the buffer's 2.2 MHz
+       crossover. With 1.5 pF its own formula gives a pole near 2 MHz and a zero near 3.3 MHz,
+       on the crossover at every corner (all three reviewers), and the plan gave the buffer's
+       phase margin only at typical and not for the chosen capacitor.
+     - minor
+     - The plan gives the doublet from gm + gmb, C(da) and CLS, and CLS was chosen from a sweep
+       of the buffer's phase margin, the follower's peaking and the kick's recovery at typical
+       and fast with the drawn wiring's loads. 1 pF kept more margin but left a kick recovery
+       that the model's two-pole loop does not carry, so CLS stays 1.5 pF.
+     - Rows buffer_pm and buffer_pm_drawn at every corner (buffer_loop, extracted buffer), and
+       buffer_loop at the crossings.
+   * - CF-2
+     - The follower's bandwidth does not stay near today's: it rises by about 1.45 times, and
+       the NMOS half of the output path gains about 1.7 dB at the crossover, which moves the
+       buffer's margin.
+     - minor
+     - The plan's Speed line and the follower section say so, and name the buffer's margin as
+       the gate on CLS, not the follower's peaking.
+     - Row buffer_pm; kick prints the error 80 ns after each kick.
+   * - CF-3
+     - The peaking depends on C(da), which the plan gave as about 1 pF. With 1 pF on da a
+       reconstruction gave 1.1 to 1.35 dB at 1.5 pF, not 0.19 dB. The plan's figure fits
+       C(da) near 0.66 pF.
+     - minor
+     - The plan states C(da) from the netlist (XMNO's and XM2A's gates with Cbat in series with
+       vcn0, about 0.66 pF) and the drawn wiring's share (about 0.1 pF).
+     - Rows follower_peaking and follower_peaking_drawn on the extracted buffer, at rest and at
+       both input steps, every corner.
+   * - CF-4
+     - XMIA's VDSAT is 0.47 to 0.50 V hot, not 0.36 V, and the level shift spends the room
+       above ha that XMIA needs.
+     - minor
+     - The plan quotes 0.27 to 0.50 V. buffer_loop probes XMIA/B as well.
+     - Rows buffer_saturation and buffer_saturation_drawn.
+   * - CF-5
+     - The input window's lowest crossing, ss MOS with bcs passives at 125 C and 3.0 V, is not
+       among those of ``make crossings``, and it sits about 9 mV below the one that already
+       misses its own 100 mV.
+     - minor
+     - The crossing is added to ``make crossings``. The level shift does not move the window's
+       lower edge, so its figure joins crossing_window in signoff/pending.
+     - cm_range at that crossing (design notes).
+   * - CF-6
+     - The plan counted ten new NMOS. There are eight (XMC1A/B, XMLA/B, XMLSA/B, XMHUA/B).
+     - minor
+     - Corrected.
+     - This reading.
+   * - CF-7
+     - With the tap 77 mV below bufin the unchanged sink XM2B leaves saturation by up to 59 mV
+       at slow and at ss with bcs passives, during a kick.
+     - minor
+     - None. It raises db by about 13 mV and the follower recovers before the sample. It is
+       the window's lower edge, which the level shift does not move.
+     - Row kick_error at every corner.
+
+Checked by the reviewers and found to hold: the operating point of the stack at the ten
+corners, the drains of XM1A and XM3B at one level, the output mirror ratio of 4, every new
+device saturated at the 77 mV input steps, the 2 uA sink with the capacitor settling da as well
+as today's follower by 300 to 500 ns, no latched state while Ib flows, the force-mode
+pull-downs and the exit from force mode, leakage into ha at 125 C (about 2 uV of offset), the
+supply current (71.0 uA at typical), the noise (the level shift adds under 1 % of the
+follower's), the offset of the level shift and the cascodes (under 20 uV at sa), and the CI
+time.

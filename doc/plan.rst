@@ -281,8 +281,8 @@ same ten corners) gives these least margins:
      - 0.953 / 0.276 / 570
      - 1.786
 
-The current source XMIA keeps AVDD - ha of at least 1.2 V (slow, 3.0 V) against a VDSAT of
-about 0.36 V. The lower edge of the input window, VGS1 + VDSAT2, does not move, so the sink
+The current source XMIA keeps AVDD - ha of at least 1.2 V (slow, 3.0 V) against a VDSAT of 0.27 to
+0.50 V (the larger figures hot), so buffer_saturation covers XMIA/B as well. The lower edge of the input window, VGS1 + VDSAT2, does not move, so the sink
 XM2B stays the least margin of the stack and the own row crossing_window (98.2 mV against 100 mV
 at ss with bcs passives) is not changed by this plan.
 
@@ -291,63 +291,83 @@ The follower's own loop
 
 Each follower is a feedback loop: ha drives da through the level shift, da sets XM2A's current,
 and the current that XM2A draws from sa returns through XM1A and XMC1A into ha. Today the loop's
-only node of note is da, with XMNO's gate and Cbat on it, about 1 pF. With the level shift, ha
-carries only tens of fF and the loop's crossover would move to about 50 MHz, past the level
-shift's own pole of gm(XMLA) / C(da), about 31 uS / 1 pF, near 5 MHz. Without compensation an
-experiment gave 8.2 dB of peaking at typical.
+only node of note is da. It carries the gates of XMNO and XM2A (about 0.5 pF) and Cbat in series
+with the small capacitance at vcn0, about 0.66 pF in all, and the drawn wiring adds about
+0.1 pF. With the level shift, ha carries only tens of fF, and the loop's crossover would move
+to about 50 MHz, past the level shift's own pole gm(XMLA) / C(da) of about 31 uS / 0.7 pF, near
+7 MHz. Without compensation an experiment gave 8.2 dB of peaking at typical.
 
-XCLSA (1.5 pF) across the level shift ties ha to da above the level shift's pole, so the loop
-sees one dominant node of about 1 pF again, and the level shift's pole turns into a doublet
-between gm / (C(da) + CLS) and gm / CLS. The experiment below injects an AC current at ha and at
-hb with the output held so that the tap sits at bufin and 77 mV either side of it, a kick's
-input step, and reads the peaking of da's and db's response over its value at 1 kHz.
+A capacitor CLS across the level shift ties ha to da above the level shift's pole, so the loop
+sees one dominant node again. The level shift's pole turns into a doublet, a pole at
+(gm + gmb) / (C(da) + CLS) and a zero at (gm + gmb) / CLS. With CLS = 1.5 pF and gm + gmb of
+34 to 42 uS these are about 2.4 to 3.0 MHz and 3.6 to 4.5 MHz, at and just above the buffer's
+crossover of 1.8 to 2.9 MHz, so the NMOS half of the output path keeps more of its gain there
+than it does today, and the buffer's phase margin falls. A larger CLS brings the doublet down
+onto the crossover and costs more margin, while a smaller one lets the follower's loop peak.
 
-.. list-table:: Follower peaking with 1.5 pF (experiment, schematic), worst of a and b (dB)
+The experiment below injects an AC current at ha and at hb with the output held so that the tap
+sits at bufin and 77 mV either side of it, a kick's input step, and reads the peaking of da's
+and db's response over its value at 1 kHz. The buffer's phase margin comes from buffer_loop on
+the same netlist with the drawn wiring's largest loads (about 60 fF on ha and hb, 65 fF on da
+and 80 fF on db) added as capacitors.
+
+.. list-table:: CLS against the follower's peaking and the buffer's phase margin (experiment, schematic with wire loads)
    :header-rows: 1
 
-   * - Corner
-     - At rest
-     - tap 77 mV below bufin
-     - tap 77 mV above bufin
-   * - typical
-     - 0.19
-     - 0.25
-     - 0.21
-   * - slow
-     - 0.08
-     - 0.15
-     - 0.10
-   * - fast
-     - 0.29
-     - 0.32
-     - 0.32
-   * - worst crossing (ff, -40 C, 3.6 V)
-     - 0.35
-     - 0.43
-     - 0.36
+   * - CLS (pF)
+     - Peaking, typical (dB)
+     - Peaking, ff, -40 C, 3.6 V (dB)
+     - Phase margin, typical (deg)
+     - Phase margin, fast (deg)
+   * - 0.7
+     - 1.72
+     -
+     - 71.0
+     -
+   * - 1.0
+     - 0.95
+     - 1.18
+     - 68.8
+     - 65.8
+   * - 1.2
+     -
+     - 0.82
+     -
+     - 64.9
+   * - 1.5
+     - 0.28
+     - 0.45
+     - 67.1
+     - 64.2
 
-Without the capacitor the same runs give 8.2 dB at rest (typical). With 0.5 pF they give
-6.1 dB, and with 1 pF 1.0 dB. The row follower_peaking holds the peaking to 2.3 dB (about 45
-degrees of the loop's own margin) at every corner, at rest and at both input steps, on the
-buffer itself: the extracted netlist in both signoff configurations, and the schematic at the
-crossings of ``make crossings``. The whole
-buffer's phase margin was 72.0 and 69.7 degrees at typical with 1 pF and 2 pF (experiment,
-schematic), against 71.9 degrees today (extracted).
+Without wire loads the buffer's margin at 1.5 pF is 70.2 degrees at typical and 67.7 at fast,
+against 71.8 and 69.4 for today's stage, so the drawn wiring costs about 3 degrees more. The
+kick's recovery weighs on the choice as well. With 1 pF the follower leaves lobes of about 1 %
+of the kick's step in the output's recovery (a small kick, experiment), which the model's
+two-pole loop does not carry, and a transistor kick that settles to 1 mV in 190 ns against the
+model's 273 ns. 1.5 pF keeps the two within 10 %, 2 pF within 2 %, and 3.6 pF, where the
+level shift's pole and zero cancel, slows the kick to 430 ns (model bench, typical, extracted
+buffer). CLS is 1.5 pF, which keeps about 3 degrees of the buffer's margin at fast and about
+1.9 dB of the follower's. The row follower_peaking holds the peaking to 2.3 dB (about 45 degrees of the loop's own margin) at
+every corner, at rest and at both input steps, on the buffer itself: the extracted netlist in
+both signoff configurations, and the schematic at the crossings of ``make crossings``. The
+buffer's phase margin stays judged by buffer_pm at every corner.
 
 Cost
 ~~~~
 
 * Current: the two sinks add 2 uA each, PTAT, so the macro's supply at typical rises from 66.8 to
-  about 71 uA against 80 uA, and the margin of the budget falls from 13 to about 9 uA.
+  about 71 uA against 80 uA, and the margin of the budget falls from 13 to about 9 uA. At the
+  fast corner the sinks carry 2.9 uA each.
 * Noise and offset: da is set by the follower's loop (XM2A must carry Ib + i3b), so the level
   shift's noise and VGS mismatch move ha and not da. They reach the output only through the
   loop's finite gain. The cascodes' noise is degenerated by XM1A's output resistance. No change
   of the noise row (174.9 uVrms) or of tc_mismatch is expected beyond a few percent.
-* Area: two 1.5 pF capacitors (32 x 32 um each) and ten small NMOS. The block grows by about
-  75 um in width.
-* Speed: the loop's bandwidth at da stays near today's because the capacitor restores da's
-  load on ha. The doublet sits between 5 and 15 MHz, above the buffer's 2.2 MHz crossover, and
-  settles in tens of ns.
+* Area: two 1.5 pF capacitors (32 x 32 um each) and eight small NMOS. The block grows by
+  about 73 um in width.
+* Speed: the follower settles faster than today's, whose Cbat and R_large tail sits on its
+  integrating node, but its first 100 ns are slower, so the kick error 80 ns after a kick can
+  grow by a few mV. The doublet's slow time constant is about 50 ns.
 * CPU: one new bench (follower_loop) with three operating points at each corner in both
   configurations, about 1.5 CPU minutes a corner.
 
@@ -355,10 +375,13 @@ Rows
 ~~~~
 
 * buffer_saturation and buffer_saturation_drawn cover XM1A/B, XMC1A/B, XM2A/B, XM3A/B, XMC3A/B,
-  XMLA/B and XMLSA/B, at least 50 mV at every corner by this plan (the rows' limit stays 0 mV).
+  XMLA/B, XMLSA/B and XMIA/B, at least 50 mV at every corner by this plan (the rows' limit stays
+  0 mV).
 * follower_peaking and follower_peaking_drawn: at most 2.3 dB, each follower, at rest and at
   both input steps, every corner. The bench prints the tap's distance from bufin less the
   intended step beside it, and a row holds that to 5 mV, so a state without its step fails.
 * kick prints the error 80 ns after each kick, the instant at which a SAR decides its first
   bits.
-* ``make crossings`` runs buffer_loop, cm_range and follower_loop on the changed netlist.
+* ``make crossings`` runs buffer_loop, cm_range and follower_loop on the changed netlist, with
+  ss MOS, bcs passives, 125 C and 3.0 V added to its crossings, where the input window's lower
+  edge is lowest.

@@ -64,9 +64,10 @@ core-sweep:
 	tools/kit_run.sh build/core_sweep benches/core_sweep.sp tt typ 27 3.3 1.2
 	grep RESULT build/core_sweep/run.log
 
-# block benches at the corner crossings, three ngspice runs at a time (30 to 60 min)
+# block benches at the corner crossings, three ngspice runs at a time (30 to 60 min), or only
+# some of them: make crossings BENCHES="buffer_loop cm_range"
 crossings: logic
-	tools/crossings.sh
+	tools/crossings.sh $(BENCHES)
 
 # controller bench in Icarus, and the controller through the stock OpenROAD flow (build/flow)
 .PHONY: logic-bench logic-figures flow flow-figures

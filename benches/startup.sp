@@ -43,8 +43,9 @@ XCDEC vout 0 cap_cmim w=129.1u l=129.1u
 .control
 save v(vout) v(avdd)
 let tstop = 1.3*ramp + 190u
-* a step of a thousandth of the ramp: at ramp/200 the bipolars stall near 0.5 V of AVDD
-let tmax = ramp/1000
+* a step of a two-thousandth of the ramp: at ramp/200 the bipolars stall near 0.5 V of AVDD,
+* and at ramp/1000 the 1 ms ramp stops at slow on a timestep error in Q1 near 1.65 V of AVDD
+let tmax = ramp/2000
 if tmax < 50n
   let tmax = 50n
 end

@@ -40,12 +40,12 @@ XM2B sb db avss avss sg13_hv_nmos w=8u l=4u          ; same as XM2A, carries Ib 
 * Level shift: ha sits VGSL (0.76 to 0.95 V) above da, which gives the cascode its room. XCLSA
 * ties ha to da above the follower's pole gm/C(da), so the follower's own loop keeps da as its
 * one dominant node; without it the loop peaks by about 8 dB.
-XMLA avdd ha da avss sg13_hv_nmos w=4u l=1u          ; level-shift follower, weak inversion for gm at 2 uA
+XMLA avdd ha da avss sg13_hv_nmos w=4u l=1u          ; level-shift follower, moderate inversion: gm about 32 uS at 2 uA
 XMLB avdd hb db avss sg13_hv_nmos w=4u l=1u          ; same as XMLA
 XMLSA da ibias avss avss sg13_hv_nmos w=2u l=4u      ; its sink, half of XMNB: 2 uA PTAT
 XMLSB db ibias avss avss sg13_hv_nmos w=2u l=4u      ; same as XMLSA
-XCLSA ha da cap_cmim w=25.8u l=25.8u                 ; 1 pF: more costs the buffer phase margin, less peaks the loop
-XCLSB hb db cap_cmim w=25.8u l=25.8u                 ; same as XCLSA
+XCLSA ha da cap_cmim w=31.6u l=31.6u                 ; 1.5 pF: the loop peaks under 0.5 dB, and the buffer keeps 63 degrees at fast
+XCLSB hb db cap_cmim w=31.6u l=31.6u                 ; same as XCLSA
 
 * cross-coupled class-AB pair: gate on one input, source on the other follower's node
 XM3A c3a inp sb avss sg13_hv_nmos w=20u l=2u         ; same as XM1A, so i3a = Ib at balance

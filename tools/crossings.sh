@@ -26,6 +26,10 @@ benches=(
   mux
   bg_loop
 )
+# or only the benches named on the command line
+if [ $# -gt 0 ]; then
+  benches=("$@")
+fi
 
 run_one() {
   local crossing=$1 mos=$2 passives=$3 temp=$4 vdd=$5 dvdd=$6 bench=$7

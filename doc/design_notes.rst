@@ -79,27 +79,34 @@ rate at slow is 14.1 V/us (slew, slow, CI run).
 Input stage headroom
 --------------------
 
-Each flipped-voltage follower stacks its sink XM2A, the input device XM1A and, in the first
-netlists, an input cascode XMC1A under da, which is VGS2. All three must stay saturated, so VGS2
-must exceed the sum of their VDSAT. At ff and 125 C the kit's hv NMOS gives VGS2 - VDSAT2 of
-about 0.45 V, while XM1A and XMC1A in weak inversion each need about 0.15 V, which leaves about
-0.14 V for three margins. The cascode gate was a diode plus a PTAT drop of 0.6 to 0.8 V in rppd,
-which lifts ca with temperature while da falls, and at ff, 125 C and 3.6 V XMC1A and XM1A sat
-16 and 17 mV into triode (operating point of ref_buffer alone with 4 uA of ideal bias,
-experiment). A sweep of an ideal cascode gate at each corner and crossing (experiment) found no
-gate voltage that keeps all three devices 50 mV into saturation at ff and 125 C.
+Each flipped-voltage follower stacks its sink XM2A, the input device XM1A and the input cascode
+XMC1A, which together make the specification's cascoded follower. The stack from sa up needs
+VDS - VDSAT on both XM1A and XMC1A, and the plan (doc/plan.rst, Reference buffer input stage)
+gives the budget at the three corners and the crossings from buffer_loop's operating points.
+With XMC1A's drain on the sink's gate da, as in the first netlists, the stack needs
+sa + VDSAT1 + VDSATc + 100 mV below da = VGS2, and at ff and 125 C it is 103 to 125 mV short.
 
-The followers' input devices therefore have no cascode, so XM1A's drain is da. The
-cross-coupled devices keep their cascodes XMC3A/B, whose gate vcni now comes from a stack of
-replicas: XMDC1 is XMC3A at its 2 uA, and XMDC2 is XM2A at half its current, so XM3A's drain
-sits at da, like XM1A's. The sinks XM2A/B went from 6 to 8 um, and XMNO with them, because the
-headroom the cascode gave up goes to VDSAT2 and the lower window edge. With the followers'
-cascodes removed the buffer's loop gain, crossover and margin did not move (48.5 dB, 2.56 MHz
-and 72.8 degrees at typical, buffer_loop, ``signoff sim``, extracted ref_buffer), because the
-open-loop gain is set by the divider's load. buffer_loop prints the least VDS - VDSAT over
-XM1A/B, XM2A/B, XM3A/B and XMC3A/B (row buffer_saturation). An extracted netlist renumbers its
-devices, so the bench reads that margin from probe devices of the same sizes held at the
-buffer's node voltages.
+The first netlists had that stack. Their cascode gate was a diode plus a PTAT drop of 0.6 to
+0.8 V in rppd, which lifts ca with temperature while da falls, and at ff, 125 C and 3.6 V XMC1A
+and XM1A sat 16 and 17 mV into triode (operating point of ref_buffer alone with 4 uA of ideal
+bias, experiment). A sweep of an ideal cascode gate at each corner and crossing (experiment)
+found no gate voltage that keeps all three devices 50 mV into saturation there. The netlist
+then dropped the input cascodes for a while, and the cross-coupled devices kept theirs, biased
+from a replica stack (XMDC1, a copy of XMC3A at its 2 uA, on XMDC2, a copy of XM2A at half its
+current), so XM3A's drain sat at da like XM1A's.
+
+The cascodes are back, and the room for them comes from a level shift. Ib and the cascode's
+drain meet at a new high node ha, and a source follower XMLA with a 2 uA PTAT sink XMLSA drives
+da from it, so ha sits VGSL (0.76 to 0.95 V) above da. XMC1A/B and XMC3A/B share the replica
+stack's gate vcni, so XM1A's drain ca and XM3A's drain c3a both sit at VGS2, where XM1A's drain
+was. XMNO and the NMOS cascode's Cbat stay on da, so the mirror ratio of 4 holds, and in force
+mode XMHUA/B pull ha and hb to avss beside the pull-downs on da and db. The level shift adds
+4 uA of supply at typical. Its noise and VGS mismatch move ha, which the follower's loop
+absorbs, and not da. buffer_loop prints the least VDS - VDSAT over XM1A/B, XMC1A/B, XM2A/B,
+XM3A/B, XMC3A/B, XMLA/B, XMLSA/B and XMIA/B (rows buffer_saturation and
+buffer_saturation_drawn). An extracted netlist renumbers its devices, so the bench reads that
+margin from probe devices of the same sizes held at the buffer's node voltages, and the layout
+labels the probed nets on their tracks so that the extraction keeps their names.
 
 .. list-table:: Least VDS - VDSAT over the input stage, ref_buffer alone with ideal bias (experiment)
    :header-rows: 1
@@ -125,6 +132,97 @@ buffer's node voltages.
    * - ss, bcs passives, 27 C
      - 57 (XM2B)
      - 79 (XM2B)
+
+The follower's own loop
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the level shift each follower's loop has two nodes of note, ha with tens of fF and da with
+XMNO's and XM2A's gates and Cbat, about 0.75 pF with the drawn wiring. Left alone, the loop
+crosses over near 50 MHz, past the level shift's pole near 7 MHz, and peaks by 8.2 dB
+(experiment). XCLSA (1.5 pF) ties ha to da above that pole. The level shift's pole becomes a
+doublet at 2.4 to 3.0 MHz and 3.6 to 4.5 MHz, at the buffer's crossover, which keeps more of
+the NMOS half's gain there than the stage without cascodes did and costs the buffer about
+5 degrees of margin. 1 pF kept 2 degrees more but left lobes in the kick's recovery that the
+model does not carry, and 3.6 pF, which cancels the doublet, slowed the kick (see Design
+failures). The bench follower_loop holds the output so that the tap sits at bufin and 77 mV
+either side, drives an AC current into ha and hb and prints the peaking of da's and db's
+response over the 1 kHz value (rows follower_peaking and follower_peaking_drawn, 2.3 dB),
+with the tap's distance from its step beside it (follower_step_level, 5 mV).
+
+.. list-table:: Input stage, signoff run of both configurations (extracted ref_buffer)
+   :header-rows: 1
+
+   * - Corner
+     - Least VDS - VDSAT (mV)
+     - Follower peaking (dB)
+     - Buffer phase margin (deg)
+   * - typical
+     - 117.7 (XM2B)
+     - 0.36
+     - 66.4
+   * - slow
+     - 94.1 (XM2B)
+     - 0.25
+     - 68.5
+   * - fast
+     - 134.8 (XM2B)
+     - 0.43
+     - 63.3
+
+At fast the margins are 158 mV on XM1A, 609 mV on XMC1A, 378 mV on XMLSA and 1.6 V on XMIA, and
+XM2B, whose drain is sa, stays the least.
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+Before is the landed CI run of the stage without input cascodes, and the 80 ns figure a
+``signoff sim`` of kick on that netlist. After is a ``signoff run`` of both configurations on
+the cascoded stage. Both simulate the extracted ref_buffer and the schematics of the other
+blocks, and the mismatch rows are judged at mean plus and minus three sigma of 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (typical / slow / fast)
+     - After (typical / slow / fast)
+   * - kick_error (mV)
+     - 0.239 / 0.266 / 0.228
+     - 0.226 / 0.116 / 0.271
+   * - kick error 80 ns after a kick, worst of ten (mV)
+     - 24.3 / 31.7 / 18.4
+     - 28.3 / 37.8 / 20.6
+   * - buffer_pm (deg)
+     - 71.9 / 73.7 / 69.5
+     - 66.4 / 68.5 / 63.3
+   * - buffer_saturation (mV)
+     - 117.5 / 93.9 / 134.6
+     - 117.7 / 94.1 / 134.8
+   * - slew_rate, slow (V/us)
+     - 14.7
+     - 14.2
+   * - psrr (dB)
+     - 81.5 / 79.0 / 58.1
+     - 87.6 / 77.8 / 59.0
+   * - noise, typical (uVrms)
+     - 174.9
+     - 176.5
+   * - supply_current, typical (uA)
+     - 66.8
+     - 70.8
+   * - tc_mismatch, mean + 3 sigma (ppm/C)
+     - 46.8
+     - 49.5
+   * - vout_untrimmed, mean -+ 3 sigma (V)
+     - 1.155 to 1.227
+     - 1.157 to 1.225
+   * - model_settling, typical (%)
+     - 6.4
+     - 10.0
+
+The 80 ns error grew by 2 to 6 mV, because the level shift's doublet slows the first 100 ns of
+the NMOS half. It is the instant at which a SAR decides its first bits, so model_inl, a stretch
+row, moved from 3.375 to 3.5 LSB.
 
 Simulator practice
 ------------------
@@ -296,29 +394,31 @@ runs.
      - -88.35 (charge sharing)
      - -81.90 (lowest level in the first 20 ns)
    * - Settling to 1 mV, slowest of ten kicks (ns)
-     - 172.4
-     - 184.2
+     - 303.8
+     - 276.2
    * - settle_error_pct
-     - 6.4
+     - 10.0
      -
    * - Error at t + 500 ns, worst of ten (mV)
-     - +0.163
-     - +0.239
+     - +0.121
+     - +0.227
    * - Error at t + 950 ns after the tenth kick (mV)
-     - +0.042
-     - +0.109
+     - +0.037
+     - +0.057
    * - Output noise, 10 Hz to 1 MHz (uVrms)
-     - 178.7 (buffer 44.9, core 173.0)
+     - 178.8 (buffer 45.2, core 173.0)
      -
    * - INL of a slow ramp (LSB)
-     - 3.375
+     - 3.5
      -
 
-The block runs gave A0 = 48.3 dB, GBW = 2.58 MHz into 27 pF, a second pole at 6.75 MHz, a
-phase margin of 72.9 degrees, a divider fast ratio of 0.972 with a time constant of 346 ns,
-and a sweep slope of 460 uS at the balance. The SAR model's worst reference errors at the
-decisions are -7.9, -9.9, -6.3, -3.5 and -1.9 mV for bits 9 to 5 and fall below 1.1 mV from
-bit 4 on. The INL row is a stretch row and misses: with 80 ns bit cycles the net is still
+The block runs gave A0 = 48.3 dB, GBW = 2.72 MHz into 27 pF, a second pole at 5.23 MHz, a
+phase margin of 67.9 degrees, a divider fast ratio of 0.970 with a time constant of 329 ns,
+and a sweep slope of 463 uS at the balance. The SAR model's worst reference errors at the
+decisions are -8.1, -9.2, -5.8, -3.4 and -1.9 mV for bits 9 to 5 and fall below 1 mV from
+bit 4 on. With the followers' level shifts the second pole lumps a doublet at the crossover,
+so these figures moved from the stage without input cascodes (GBW 2.58 MHz, second pole
+6.75 MHz, settling 172.4 against 184.2 ns, see Level shift bridged by too small a capacitor). The INL row is a stretch row and misses: with 80 ns bit cycles the net is still
 several mV low when the first bits are decided, and 1.17 mV on the net is one LSB at full
 scale.
 
@@ -1113,6 +1213,73 @@ least 63 mV of saturation margin at every crossing. The window still misses its 
 ss with bcs passives, 98.2 mV, with its lower edge at 0.940 V against V0. That case stays in
 signoff/pending (crossing_window).
 
+On the cascoded stage, ``make crossings BENCHES="buffer_loop cm_range follower_loop"`` ran
+again at every crossing, with ss MOS, bcs passives, 125 C and 3.0 V added, where the window's
+lower edge is lowest. Every run reached its end, on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Window margin (mV)
+     - Force tracking (mV)
+     - Least VDS - VDSAT (mV)
+     - buffer_loop PM (deg)
+     - Follower peaking (dB)
+   * - ss, 125 C, 3.0 V
+     - 104.3
+     - 4.9
+     - 71.8
+     - 69.8
+     - 0.07
+   * - ff, -40 C, 3.6 V
+     - 215.7
+     - 5.3
+     - 162.9
+     - 70.2
+     - 0.43
+   * - ff, 125 C, 3.0 V
+     - 199.3
+     - 5.4
+     - 133.1
+     - 69.5
+     - 0.16
+   * - sf, 27 C
+     - 136.6
+     - 4.9
+     - 97.8
+     - 70.2
+     - 0.22
+   * - fs, 27 C
+     - 186.6
+     - 4.3
+     - 138.8
+     - 70.2
+     - 0.28
+   * - ff, passives wcs, 27 C
+     - 227.0
+     - 4.4
+     - 173.9
+     - 71.6
+     - 0.18
+   * - ss, passives bcs, 27 C
+     - **98.2**
+     - 4.9
+     - 63.6
+     - 68.5
+     - 0.35
+   * - ss, passives bcs, 125 C, 3.0 V
+     - **89.6**
+     - 5.1
+     - 52.8
+     - 67.8
+     - 0.20
+
+Every device of the input stage stays saturated at every crossing, the least being XM2B at
+52.8 mV at the new crossing, and the followers peak by 0.43 dB at most. The window's lower edge
+did not move, and the new crossing misses its own 100 mV by more than the old one, 89.6 mV with
+the edge at 0.945 V against V0 of 1.035 V. Both stay in signoff/pending (crossing_window).
+
 Design failures
 ---------------
 
@@ -1143,9 +1310,45 @@ Datasheet tables naming an extracted buffer in bg_loop
 Follower cascodes in triode when hot
    An operating point at ff, 125 C and 3.6 V put 19 mV across XMC1A against a VDSAT of about
    180 mV, and XM1A's drain 110 mV from XM3A's. No row saw it, because buffer_window judges the
-   closed-loop gain and the open-loop gain is set by the divider. The input cascodes are gone and
-   the cross-coupled cascodes are biased from replicas (see Input stage headroom). Row
-   buffer_saturation now holds the margin at every corner.
+   closed-loop gain and the open-loop gain is set by the divider. The input cascodes were taken
+   out and the cross-coupled cascodes biased from replicas. Row buffer_saturation holds the
+   margin at every corner, and the input cascodes are back on a level shift (see Input stage
+   headroom).
+
+Level shift bridged by too small a capacitor
+   With 1 pF across each level shift (chosen first for the buffer's phase margin, 68.5, 70.5
+   and 65.5 degrees at typical, slow and fast, buffer_loop, signoff sim), model_settling failed
+   at 43.5 % in the first signoff run of the change. The transistor kick settled to 1 mV in
+   190 ns and the model in 273 ns. A small kick (0.2 pF, experiment) showed lobes of about
+   1 % of the step in the transistors' recovery, at 180 and 280 ns, which sit at the 1 mV band
+   of an 82 mV kick and which the model's two-pole loop does not carry. Fits of the open-loop
+   gain with a forward doublet, over bands around the crossover, did no better (223 to 326 ns,
+   experiment on the model's own block runs). The capacitor is 1.5 pF, which gives 10 %
+   (model bench, signoff sim).
+
+Level shift sized for pole-zero cancellation
+   A capacitor of 3.6 pF, whose ratio to C(da) equals the level shift's gm / (gm + gmb), makes the
+   shift flat and left the follower's loop without peaking, but the transistor kick then settled
+   in 430 ns with 0.51 mV left at 500 ns, because ha carried the series capacitance through the
+   large-signal recovery (model bench, signoff sim). It was not kept.
+
+Start-up at slow with a 1 ms ramp stopping in Q1
+   With the level shifts in, the 1 ms start-up at slow stopped on "timestep too small" near
+   560 us, at about 1.65 V of AVDD (named at ib_ea in one run and at Q1A in another), where it
+   had passed before. With steps of 500 ns or 200 ns instead of a thousandth of the ramp, the
+   same deck reached its end with the same start-up time, 630 us (experiment). The start-up
+   bench steps at a two-thousandth of the ramp.
+
+Level printed below the row's unit
+   follower_step_level read "not measured": the held output puts the tap within a few uV of its
+   step, and signoff took 0.0006 mV for a figure printed in the wrong unit. The bench lists
+   step_error_mv in as_printed, as kick does for its drift.
+
+Capacitors placed with the divider's first
+   Placing XCUP and XCLO next to the divider, to shorten the tap's track, moved the extracted
+   buffer's margin from 66.4 to 65.6 degrees at typical and from 63.3 to 62.4 at fast
+   (buffer_loop, signoff sim), because the level shifts' and Cbat's plates moved away from
+   their devices. The capacitors stay in the netlist's order.
 
 Controller never cleared in the co-simulation
    The first whole run with the controller in the macro failed mux_observe_recovery at slow

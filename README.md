@@ -29,7 +29,7 @@ misabref_tac <-- TCK TDI TLD RST_N, --> TDO
 | bg_erramp | ip/bg_erramp.spice | Folded PMOS-input first stage whose sinks are degenerated in rppd against offset, PMOS common-source second stage, so vg follows AVDD above the loop's dominant pole |
 | bg_startup | ip/bg_startup.spice | Pulls vg down while the core carries no current; a weak always-on branch keeps it armed |
 | bg_trim | ip/bg_trim.spice | 5-bit rppd ladder with NMOS bypass switches; a high bit removes its segment, so VOUT falls as the code rises |
-| ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled flipped-voltage followers whose cross-coupled devices are cascoded, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 2 pF and 4 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.45 pF; PMOS force pair on only in force mode |
+| ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled cascoded flipped-voltage followers, each with a source-follower level shift (bridged by 1 pF) from its high node to its sink's gate that makes room for the input cascode, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 2 pF and 4 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.45 pF; PMOS force pair on only in force mode |
 | test_mux | ip/test_mux.spice | DVDD-to-AVDD select shifters that hold every switch open without DVDD, fixed observe priority, break-before-make force path fed forward, T-switches; bufin holds on 8 pF while VBG is observed, behind a switch that opens in force mode |
 | misabref_tac | logic/misabref_tac.sv | Serial test-access controller on DVDD: an 8-bit shift register, four select flops loaded at the load edge from a decode of the frame (key 1010, bit 3 low) and four flops holding the loaded key; a pin needs its flop, the key and the other selects clear; RST_N clears every flop and holds every output low |
 | misabref | ip/misabref.spice | Top level with estimated loads on the wiring between blocks |
@@ -69,9 +69,11 @@ on 8 pF, so VOUT stays within 1 mV while the tester loads vbg.
 
 ref_buffer is drawn by layout/ref_buffer.py, a klayout.db script on the kit's PCells that reads
 its sizes from ip/ref_buffer.spice. The four input-path devices sit in one common-centroid
-array with dummies, the mirrors are interdigitated, and the divider's 30 equal units are
-interleaved with dummies beside the output branch, with the capacitors to their right.
-`make layout` writes build/layout/ref_buffer.gds (455.3 x 99.1 um), which is never committed,
+array with dummies, and the followers' cascodes and level shifts are placed mirrored about it,
+so that both halves see the same neighbours. The mirrors are interdigitated, and the divider's
+30 equal units are interleaved with dummies beside the output branch, with the capacitors to
+their right. The nets that the benches probe by name carry labels on their tracks.
+`make layout` writes build/layout/ref_buffer.gds (528.3 x 102.6 um), which is never committed,
 and `make layout-plot` regenerates doc/ref_buffer_layout.png from it.
 
 ![ref_buffer layout](doc/ref_buffer_layout.png)
@@ -93,46 +95,50 @@ design reviews.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| kick_error (mV, 500 ns after each 2 pF kick) | 1 max | 0.239 | 0.266 | 0.228 | kick |
-| vout_typical, vout_corners (V) | 1.188 to 1.212 at typical, 1.164 to 1.236 | 1.1970 | 1.2004 | 1.1897 | kick |
-| supply_current (uA, typical only) | 80 max | 66.8 | 48.2 | 96.5 | kick |
-| kick_drift (mV over 9.5 us before the kicks, own) | 0.1 max | 0.020 | 0.041 | 0.006 | kick |
-| slew_rate (V/us, 10 to 90 percent, slow only) | 10 min | | 14.7 | | slew |
+| kick_error (mV, 500 ns after each 2 pF kick) | 1 max | 0.226 | 0.116 | 0.271 | kick |
+| kick error 80 ns after each kick (mV, printed, no row) | | 28.3 | 37.8 | 20.6 | kick |
+| vout_typical, vout_corners (V) | 1.188 to 1.212 at typical, 1.164 to 1.236 | 1.1970 | 1.2005 | 1.1898 | kick |
+| supply_current (uA, typical only) | 80 max | 70.8 | 51.0 | 102.3 | kick |
+| kick_drift (mV over 9.5 us before the kicks, own) | 0.1 max | 0.026 | 0.056 | 0.005 | kick |
+| slew_rate (V/us, 10 to 90 percent, slow only) | 10 min | | 14.2 | | slew |
 | slew_force_level (mV, VOUT against the divider's gain times ATEST before the step, slow only, own) | 10 max | | 0.46 | | slew |
-| buffer_pm (deg, 25 and 27 pF) | 60 min | 71.9 | 73.7 | 69.5 | buffer_loop |
-| buffer_saturation (mV, least VDS - VDSAT over the input stage, own) | 0 min | 117.5 | 93.9 | 134.6 | buffer_loop |
-| buffer_pm_force (deg, inputs 0.8, 1.2, 1.6 V, own) | 60 min | 76.2 | 77.4 | 74.2 | buffer_force |
+| buffer_pm (deg, 25 and 27 pF) | 60 min | 66.4 | 68.5 | 63.3 | buffer_loop |
+| buffer_saturation (mV, least VDS - VDSAT over the input stage, own) | 0 min | 117.7 | 94.1 | 134.8 | buffer_loop |
+| follower_peaking (dB, each follower's own loop, at rest and at both 77 mV input steps, own) | 2.3 max | 0.36 | 0.25 | 0.43 | follower_loop |
+| follower_step_level (mV, tap against bufin less the intended step, own) | 5 max | 0.0006 | 0.0003 | 0.0026 | follower_loop |
+| buffer_pm_force (deg, inputs 0.8, 1.2, 1.6 V, own) | 60 min | 75.1 | 76.4 | 71.4 | buffer_force |
 | buffer_gain (dB, stretch) | 75 min | 48.5 | 48.2 | 48.5 | buffer_loop |
 | bg_loop_pm (deg) | 45 min | 67.0 | 73.9 | 62.0 | bg_loop |
-| startup (us, 10 us ramp) | 200 max | 20.4 | 23.0 | 14.5 | startup |
-| startup_slow_ramp (us, 1 ms ramp) | 1200 max | 522 | 630 | 503 | startup |
-| startup_vout (V, both ramps and supply orders, own) | 1.164 to 1.236 | 1.1970 | 1.2004 | 1.1897 | startup |
-| tc (ppm/C after trim, worst of 3.0, 3.3, 3.6 V) | 60 max | 14.2 | 10.8 | 13.3 | tc_trim |
-| psrr (dB at 10 kHz) | 45 min | 81.5 | 79.0 | 58.1 | psrr |
-| noise (uVrms, 10 Hz to 1 MHz, typical only) | 300 max | 174.9 | | | noise |
-| buffer_window (mV from V0, own) | 100 min | 161.6 | 134.9 | 174.9 | cm_range |
-| force_tracking (mV, own) | 10 max | 4.7 | 4.5 | 7.8 | cm_range |
+| startup (us, 10 us ramp) | 200 max | 20.8 | 28.4 | 14.4 | startup |
+| startup_slow_ramp (us, 1 ms ramp) | 1200 max | 528 | 631 | 511 | startup |
+| startup_vout (V, both ramps and supply orders, own) | 1.164 to 1.236 | 1.1970 | 1.2004 | 1.1898 | startup |
+| tc (ppm/C after trim, worst of 3.0, 3.3, 3.6 V) | 60 max | 14.2 | 10.7 | 13.2 | tc_trim |
+| psrr (dB at 10 kHz) | 45 min | 87.6 | 77.8 | 59.0 | psrr |
+| noise (uVrms, 10 Hz to 1 MHz, typical only) | 300 max | 176.5 | | | noise |
+| buffer_window (mV from V0, own) | 100 min | 161.6 | 134.9 | 179.9 | cm_range |
+| force_tracking (mV, own) | 10 max | 4.6 | 4.4 | 7.7 | cm_range |
 | cm_range_force_level (mV, VOUT against the divider's gain times ATEST at 0.8 V, own) | 10 max | 0.82 | 0.26 | 4.56 | cm_range |
 | mux_observe_recovery (us, observe VBG entered from 0 V behind 100 pF, own) | 100 max | 0 | 0 | 0 | mux |
 | mux_observe_vbg_level (V, ATEST in observe VBG, own) | 1.0 to 1.1 | 1.0413 | 1.0443 | 1.0347 | mux |
 | mux_observe_exit (us, observe VBG to normal, own) | 100 max | 0 | 0 | 0 | mux |
-| mux_vbg_release (mV, vbg with ATEST driven after observe VBG, own) | 1 max | 0.003 | 0.001 | 0.0005 | mux |
-| mux_observe_vout (mV, ATEST against VOUT in observe VOUT, own) | 1 max | 0.012 | 0.012 | 0.012 | mux |
-| mux_normal_level (mV, VOUT in normal mode with ATEST driven, own) | 1 max | 0.010 | 0.007 | 0.002 | mux |
+| mux_vbg_release (mV, vbg with ATEST driven after observe VBG, own) | 1 max | 0.003 | 0.0005 | 0.0005 | mux |
+| mux_observe_vout (mV, ATEST against VOUT in observe VOUT, own) | 1 max | 0.012 | 0.011 | 0.012 | mux |
+| mux_normal_level (mV, VOUT in normal mode with ATEST driven, own) | 1 max | 0.009 | 0.007 | 0.001 | mux |
 | mux_force_level (mV, VOUT against the divider's gain times ATEST, 0.8 to 1.6 V, own) | 10 max | 2.58 | 3.33 | 4.76 | mux |
-| mux_force_exit (us, force left with ATEST driven at 0.8 V, own) | 100 max | 2.5 | 6.0 | 9.7 | mux |
+| mux_force_exit (us, force left with ATEST driven at 0.8 V, own) | 100 max | 8.6 | 13.1 | 5.1 | mux |
 
 The mismatch rows use 30 samples with fixed seeds at the typical corner, judged at mean plus
 and minus three sigma.
 
 | Row | Limit | Mean | Sigma | Mean +- 3 sigma | Bench |
 |---|---|---|---|---|---|
-| tc_mismatch (ppm/C) | 60 max | 18.4 | 9.47 | 46.8 | tc_trim |
-| vout_untrimmed (V, code 16) | 1.152 to 1.248 | 1.191 | 0.0120 | 1.155 to 1.227 | dc |
+| tc_mismatch (ppm/C) | 60 max | 19.2 | 10.07 | 49.5 | tc_trim |
+| vout_untrimmed (V, code 16) | 1.152 to 1.248 | 1.191 | 0.0115 | 1.157 to 1.225 | dc |
 
 The drawn buffer has its own configuration, signoff/ref_buffer.toml. Its DRC and LVS are clean,
-and the extracted netlist gives buffer_pm_drawn of 71.9, 73.7 and 69.5 degrees and
-buffer_saturation_drawn of 117.5, 93.9 and 134.6 mV at typical, slow and fast (buffer_loop).
+and the extracted netlist gives buffer_pm_drawn of 66.4, 68.5 and 63.3 degrees,
+buffer_saturation_drawn of 117.7, 94.1 and 134.8 mV (buffer_loop) and follower_peaking_drawn of
+0.36, 0.25 and 0.43 dB (follower_loop) at typical, slow and fast.
 
 The model runs at typical on parameters from its own block runs, and the controller's rows have
 no analog corner. Each logic figure is the worse of the testbench's two runs, on the RTL and on
@@ -140,8 +146,8 @@ a gate netlist with random flop delays.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
-| model_settling (%, settling to 1 mV, model against transistors) | 20 max | 6.4 (model 172.4 ns, transistors 184.2 ns) | model; schematic with ref_buffer extracted | model |
-| model_inl (LSB, stretch) | 0.25 max | 3.375 | model | model |
+| model_settling (%, settling to 1 mV, model against transistors) | 20 max | 10.0 (model 303.8 ns, transistors 276.2 ns) | model; schematic with ref_buffer extracted | model |
+| model_inl (LSB, stretch) | 0.25 max | 3.5 | model | model |
 | logic_bench (failed checks, select pulses included) | 0 max | 0 | RTL and gate netlist in Icarus | logic |
 | logic_reset (outputs not low while RST_N is low) | 0 max | 0 | RTL and gate netlist in Icarus | logic |
 | flow_routing (violations after detailed routing) | 0 max | 0 | routed layout | flow |
@@ -152,7 +158,7 @@ a gate netlist with random flop delays.
 
 Four planted faults are caught, as they must be. A Miller capacitor typed ten times too small
 makes bg_loop_pm fail. bg_core's bias mirror for the buffer typed with the length of its
-cascode makes model_settling fail (38.0 percent), because the model's block runs feed the
+cascode makes model_settling fail (78.7 percent), because the model's block runs feed the
 buffer its nominal bias. A shift register that takes frames LSB first makes logic_bench fail,
 and the input array one unit short makes ref_buffer's LVS fail. The datasheet
 (doc/datasheet.rst) gives every row with its run, and the production test procedure.
@@ -187,12 +193,13 @@ is listed in signoff/pending with its reason.
 
 signoff/pending lists every open row with its best figure, and each part not built yet.
 
-* The normal-mode input window misses its own 100 mV margin at one block crossing outside
-  signoff (98.2 mV at ss MOS with bcs passives, 27 C).
+* The normal-mode input window misses its own 100 mV margin at two block crossings outside
+  signoff, both at ss MOS with bcs passives: 98.2 mV at 27 C and 89.6 mV at 125 C and 3.0 V.
+  The window's lower edge is VGS1 + VDSAT2, which the followers' level shifts do not move.
 * The specification's own script for LU.b and the wide-metal spacing is not built; signoff's drc
   check judges both rules with the kit's deck.
 * buffer_gain (75 dB) is a stretch row; the buffer's open-loop gain is 48 to 49 dB.
-* model_inl (0.25 LSB) is a stretch row. The model predicts 3.4 LSB for a SAR whose first bit
+* model_inl (0.25 LSB) is a stretch row. The model predicts 3.5 LSB for a SAR whose first bit
   decisions come 80 ns apart, because the reference is still several mV low when the first
   bits are decided.
 * Benches that run more than one analysis in one deck (tc_trim, startup, psrr, noise) hold the

@@ -59,6 +59,7 @@ save xbuf.da xbuf.db
 let peaking_db = 0
 let step_error_mv = 0
 let response = 0
+let response_kohm = 0
 
 * Each operating point is a 100 us transient from zero in steps of 10 ns at most, re-issued
 * because reset drops it. The response of da (db) to the current into ha (hb) is flat below the
@@ -70,11 +71,14 @@ foreach apart 0 -0.077 0.077
   ac dec 20 1k 1g
   let step_error_mv = 1000*abs(@n.xvstep.nr1[v] - $apart)
   print step_error_mv
+  * The 1 kHz response is about 1/gm of the sink's share when the follower's loop is closed, and
+  * far larger or smaller when it is open or off, so it is printed as the loop's level.
   foreach node xbuf.da xbuf.db
+    let response_kohm = mag(v($node)[0])/1e3
     let response = db(mag(v($node))/mag(v($node)[0]))
     let peaking_db = vecmax(response)
     echo input step $apart node $node
-    print peaking_db
+    print response_kohm peaking_db
   end
   destroy all
 end

@@ -147,7 +147,11 @@ model does not carry, and 3.6 pF, which cancels the doublet, slowed the kick (se
 failures). The bench follower_loop holds the output so that the tap sits at bufin and 77 mV
 either side, drives an AC current into ha and hb and prints the peaking of da's and db's
 response over the 1 kHz value (rows follower_peaking and follower_peaking_drawn, 2.3 dB),
-with the tap's distance from its step beside it (follower_step_level, 5 mV).
+with the tap's distance from its step beside it (follower_step_level, 5 mV). The peaking is
+taken over the response's own 1 kHz value, which a follower with its loop open would also
+pass, so the 1 kHz response itself is judged too (follower_response_level, 20 to 200 kOhm,
+about 1/gm of the sink's share, 49 to 73 kOhm at the three corners). A copy of the netlist
+without XMLA gave 0.05 kOhm and 56 dB (experiment).
 
 .. list-table:: Input stage, signoff run of both configurations (extracted ref_buffer)
    :header-rows: 1

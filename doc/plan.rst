@@ -380,6 +380,8 @@ Rows
 * follower_peaking and follower_peaking_drawn: at most 2.3 dB, each follower, at rest and at
   both input steps, every corner. The bench prints the tap's distance from bufin less the
   intended step beside it, and a row holds that to 5 mV, so a state without its step fails.
+  The 1 kHz response, about 1/gm of the sink's share, is judged as well, so that a follower
+  whose loop is open fails.
 * kick prints the error 80 ns after each kick, the instant at which a SAR decides its first
   bits.
 * ``make crossings`` runs buffer_loop, cm_range and follower_loop on the changed netlist, with

@@ -106,6 +106,7 @@ design reviews.
 | buffer_saturation (mV, least VDS - VDSAT over the input stage, own) | 0 min | 117.7 | 94.1 | 134.8 | buffer_loop |
 | follower_peaking (dB, each follower's own loop, at rest and at both 77 mV input steps, own) | 2.3 max | 0.36 | 0.25 | 0.43 | follower_loop |
 | follower_step_level (mV, tap against bufin less the intended step, own) | 5 max | 0.0006 | 0.0003 | 0.0026 | follower_loop |
+| follower_response_level (kOhm, da's response to the current into ha at 1 kHz, own) | 20 to 200 | 51.2 to 63.1 | 56.7 to 73.3 | 49.3 to 58.7 | follower_loop |
 | buffer_pm_force (deg, inputs 0.8, 1.2, 1.6 V, own) | 60 min | 75.1 | 76.4 | 71.4 | buffer_force |
 | buffer_gain (dB, stretch) | 75 min | 48.5 | 48.2 | 48.5 | buffer_loop |
 | bg_loop_pm (deg) | 45 min | 67.0 | 73.9 | 62.0 | bg_loop |

@@ -18,11 +18,14 @@ netlists:
 pytest:
 	$(PYTHON) -m pytest -q
 
-# The configurations run side by side, so that the drawn buffer's runs use the cores that the
-# macro's fault runs leave idle. Each log is printed once both have ended.
+# The configurations run side by side, the macro's first. The others run at the lowest CPU
+# priority, so that their runs take the cores that the macro's tail and fault runs leave idle
+# instead of slowing its spec runs. Each log is printed once all have ended.
+MAIN_CONFIG := signoff/misabref.toml
 signoff: layout logic
 	@pids=(); for config in $(CONFIGS); do \
-	  signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	  priority=19; [ "$$config" = "$(MAIN_CONFIG)" ] && priority=0; \
+	  nice -n $$priority signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
 	done; \
 	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).log; done; \

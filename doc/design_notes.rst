@@ -1080,6 +1080,16 @@ minutes of the spec check. The
 planted Miller capacitor fault follows, and its bg_loop runs take two minutes each, because the
 unstable loop keeps the transient operating point oscillating.
 
+The cascoded followers added follower_loop (three operating points at each corner, in both
+configurations, about 14 CPU minutes), the start-up bench's finer steps and ten devices and two
+capacitors to every macro run, and the same CI took 129 to 143 CPU minutes. Three clean-clone
+runs of the same work took 19 min 57 s, 20 min 3 s and 21 min 17 s, because the machine's speed
+varied. In each, the drawn buffer's configuration ran beside the macro's spec runs and slowed
+them, while the macro's fault runs at the end left five cores idle for about three minutes.
+``make signoff`` now starts the drawn buffer's configuration at the lowest CPU priority, so that
+its runs take the cores that the macro leaves idle. The next clean-clone run took 19 min 1 s
+(134 CPU minutes) with every figure the same, its macro spec check 902 s against 981 s before.
+
 Corner crossings
 ----------------
 

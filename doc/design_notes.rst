@@ -1081,7 +1081,7 @@ planted Miller capacitor fault follows, and its bg_loop runs take two minutes ea
 unstable loop keeps the transient operating point oscillating.
 
 The cascoded followers added follower_loop (three operating points at each corner, in both
-configurations, about 14 CPU minutes), the start-up bench's finer steps and ten devices and two
+configurations, about 14 CPU minutes), the start-up bench's finer steps and eight transistors and two
 capacitors to every macro run, and the same CI took 129 to 143 CPU minutes. Three clean-clone
 runs of the same work took 19 min 57 s, 20 min 3 s and 21 min 17 s, because the machine's speed
 varied. In each, the drawn buffer's configuration ran beside the macro's spec runs and slowed

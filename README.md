@@ -29,7 +29,7 @@ misabref_tac <-- TCK TDI TLD RST_N, --> TDO
 | bg_erramp | ip/bg_erramp.spice | Folded PMOS-input first stage whose sinks are degenerated in rppd against offset, PMOS common-source second stage, so vg follows AVDD above the loop's dominant pole |
 | bg_startup | ip/bg_startup.spice | Pulls vg down while the core carries no current; a weak always-on branch keeps it armed |
 | bg_trim | ip/bg_trim.spice | 5-bit rppd ladder with NMOS bypass switches; a high bit removes its segment, so VOUT falls as the code rises |
-| ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled cascoded flipped-voltage followers, each with a source-follower level shift (bridged by 1 pF) from its high node to its sink's gate that makes room for the input cascode, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 2 pF and 4 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.45 pF; PMOS force pair on only in force mode |
+| ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled cascoded flipped-voltage followers, each with a source-follower level shift (bridged by 1.5 pF) from its high node to its sink's gate that makes room for the input cascode, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 2 pF and 4 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.45 pF; PMOS force pair on only in force mode |
 | test_mux | ip/test_mux.spice | DVDD-to-AVDD select shifters that hold every switch open without DVDD, fixed observe priority, break-before-make force path fed forward, T-switches; bufin holds on 8 pF while VBG is observed, behind a switch that opens in force mode |
 | misabref_tac | logic/misabref_tac.sv | Serial test-access controller on DVDD: an 8-bit shift register, four select flops loaded at the load edge from a decode of the frame (key 1010, bit 3 low) and four flops holding the loaded key; a pin needs its flop, the key and the other selects clear; RST_N clears every flop and holds every output low |
 | misabref | ip/misabref.spice | Top level with estimated loads on the wiring between blocks |

@@ -139,21 +139,21 @@ The follower's own loop
 With the level shift each follower's loop has two nodes of note, ha with tens of fF and da with
 XMNO's and XM2A's gates and Cbat, about 0.75 pF with the drawn wiring. Left alone, the loop
 crosses over near 50 MHz, past the level shift's pole near 7 MHz, and peaks by 8.2 dB
-(experiment). XCLSA (1.5 pF) ties ha to da above that pole. The level shift's pole becomes a
-doublet at 2.4 to 3.0 MHz and 3.6 to 4.5 MHz, at the buffer's crossover, which keeps more of
-the NMOS half's gain there than the stage without cascodes did and costs the buffer about
-5 degrees of margin. 1 pF kept 2 degrees more but left lobes in the kick's recovery that the
-model does not carry, and 3.6 pF, which cancels the doublet, slowed the kick (see Design
+(experiment, schematic). XCLSA (1.5 pF) ties ha to da above that pole. The level shift's pole
+becomes a doublet at 2.4 to 3.0 MHz and 3.6 to 4.5 MHz, at the buffer's crossover, which keeps
+more of the NMOS half's gain there than the stage without cascodes did and costs the buffer
+about 5 degrees of margin. 1 pF kept 2 degrees more but left lobes in the kick's recovery that
+the model does not carry, and 3.6 pF, which cancels the doublet, slowed the kick (see Design
 failures). The bench follower_loop holds the output so that the tap sits at bufin and 77 mV
 either side, drives an AC current into ha and hb and prints the peaking of da's and db's
-response over the 1 kHz value (rows follower_peaking and follower_peaking_drawn, 2.3 dB),
-with the tap's distance from its step beside it (follower_step_level, 5 mV). The peaking is
-taken over the response's own 1 kHz value, which a follower with its loop open would also
-pass, so the 1 kHz response itself is judged too (follower_response_level, 20 to 200 kOhm,
-about 1/gm of the sink's share, 49 to 73 kOhm at the three corners). A copy of the netlist
-without XMLA gave 0.05 kOhm and 56 dB (experiment).
+response over the 1 kHz value (rows follower_peaking and follower_peaking_drawn, 2.3 dB), with
+the tap's distance from its step beside it (follower_step_level, 5 mV). The peaking is taken
+over the response's own 1 kHz value, which a follower with its loop open would also pass, so the
+1 kHz response itself is judged too (follower_response_level, 20 to 200 kOhm, about 1/gm of the
+sink's share, 49 to 73 kOhm at the three corners). A copy of the netlist without XMLA gave
+0.05 kOhm and 56 dB (experiment, schematic, typical).
 
-.. list-table:: Input stage, signoff run of both configurations (extracted ref_buffer)
+.. list-table:: Input stage, CI run (extracted ref_buffer)
    :header-rows: 1
 
    * - Corner
@@ -180,8 +180,8 @@ Before and after
 ~~~~~~~~~~~~~~~~
 
 Before is the landed CI run of the stage without input cascodes, and the 80 ns figure a
-``signoff sim`` of kick on that netlist. After is a ``signoff run`` of both configurations on
-the cascoded stage. Both simulate the extracted ref_buffer and the schematics of the other
+``signoff sim`` of kick on that netlist. After is the clean-clone CI run on the cascoded
+stage. Both simulate the extracted ref_buffer and the schematics of the other
 blocks, and the mismatch rows are judged at mean plus and minus three sigma of 30 samples.
 
 .. list-table::
@@ -1081,14 +1081,15 @@ planted Miller capacitor fault follows, and its bg_loop runs take two minutes ea
 unstable loop keeps the transient operating point oscillating.
 
 The cascoded followers added follower_loop (three operating points at each corner, in both
-configurations, about 14 CPU minutes), the start-up bench's finer steps and eight transistors and two
-capacitors to every macro run, and the same CI took 129 to 143 CPU minutes. Three clean-clone
-runs of the same work took 19 min 57 s, 20 min 3 s and 21 min 17 s, because the machine's speed
-varied. In each, the drawn buffer's configuration ran beside the macro's spec runs and slowed
-them, while the macro's fault runs at the end left five cores idle for about three minutes.
-``make signoff`` now starts the drawn buffer's configuration at the lowest CPU priority, so that
-its runs take the cores that the macro leaves idle. The next clean-clone run took 19 min 1 s
-(134 CPU minutes) with every figure the same, its macro spec check 902 s against 981 s before.
+configurations, about 14 CPU minutes), the start-up bench's finer steps and eight transistors
+and two capacitors to every macro run, and the same CI took 129 to 143 CPU minutes. Three
+clean-clone runs of the same work took 19 min 57 s, 20 min 3 s and 21 min 17 s, because the
+machine's speed varied. In each, the drawn buffer's configuration ran beside the macro's spec
+runs and slowed them, while the macro's fault runs at the end left five cores idle for about
+three minutes. ``make signoff`` now starts the drawn buffer's configuration at the lowest CPU
+priority, so that its runs take the cores that the macro leaves idle. The next two clean-clone
+runs took 19 min 1 s (134 CPU minutes) and 18 min 33 s (132 CPU minutes) with every figure the
+same, the macro's spec check 902 s against 981 s before.
 
 Corner crossings
 ----------------
@@ -1332,26 +1333,26 @@ Follower cascodes in triode when hot
 Level shift bridged by too small a capacitor
    The first netlist of the change had 1.5 pF across each level shift. 1 pF, tried next for the
    buffer's phase margin (68.5, 70.5 and 65.5 degrees at typical, slow and fast against 66.4,
-   68.5 and 63.3, buffer_loop, signoff sim), failed model_settling at 43.5 % in the first
-   signoff run of the change. The transistor kick settled to 1 mV in
-   190 ns and the model in 273 ns. A small kick (0.2 pF, experiment) showed lobes of about
-   1 % of the step in the transistors' recovery, at 180 and 280 ns, which sit at the 1 mV band
-   of an 82 mV kick and which the model's two-pole loop does not carry. Fits of the open-loop
-   gain with a forward doublet, over bands around the crossover, did no better (223 to 326 ns,
-   experiment on the model's own block runs). The capacitor is 1.5 pF, which gives 10 %
-   (model bench, signoff sim).
+   68.5 and 63.3, buffer_loop, signoff sim, extracted ref_buffer), failed model_settling at
+   43.5 % in the first signoff run of the change. The transistor kick settled to 1 mV in 190 ns and
+   the model in 273 ns. A small kick (0.2 pF, experiment on the schematic with the drawn
+   wiring's largest loads) showed lobes of about 1 % of the step in the transistors' recovery,
+   at 180 and 280 ns, which sit at the 1 mV band of an 82 mV kick and which the model's two-pole
+   loop does not carry. Fits of the open-loop gain with a forward doublet, over bands around the
+   crossover, did no better (223 to 326 ns, experiment on the model's own block runs). The
+   capacitor is 1.5 pF, which gives 10 % (model bench, signoff sim, extracted ref_buffer).
 
 Level shift sized for pole-zero cancellation
    A capacitor of 3.6 pF, whose ratio to C(da) equals the level shift's gm / (gm + gmb), makes the
    shift flat and left the follower's loop without peaking, but the transistor kick then settled
    in 430 ns with 0.51 mV left at 500 ns, because ha carried the series capacitance through the
-   large-signal recovery (model bench, signoff sim). It was not kept.
+   large-signal recovery (model bench, signoff sim, extracted ref_buffer). It was not kept.
 
 Start-up at slow with a 1 ms ramp stopping in Q1
    With the level shifts in, the 1 ms start-up at slow stopped on "timestep too small" near
    560 us, at about 1.65 V of AVDD (named at ib_ea in one run and at Q1A in another), where it
    had passed before. With steps of 500 ns or 200 ns instead of a thousandth of the ramp, the
-   same deck reached its end with the same start-up time, 630 us (experiment). The start-up
+   same deck reached its end with the same start-up time, 630 us (experiment, schematic). The start-up
    bench steps at a two-thousandth of the ramp.
 
 Level printed below the row's unit
@@ -1362,7 +1363,7 @@ Level printed below the row's unit
 Capacitors placed with the divider's first
    Placing XCUP and XCLO next to the divider, to shorten the tap's track, moved the extracted
    buffer's margin from 66.4 to 65.6 degrees at typical and from 63.3 to 62.4 at fast
-   (buffer_loop, signoff sim), because the level shifts' and Cbat's plates moved away from
+   (buffer_loop, signoff sim, extracted ref_buffer), because the level shifts' and Cbat's plates moved away from
    their devices. The capacitors stay in the netlist's order.
 
 Controller never cleared in the co-simulation

@@ -1334,8 +1334,8 @@ Level shift bridged by too small a capacitor
    The first netlist of the change had 1.5 pF across each level shift. 1 pF, tried next for the
    buffer's phase margin (68.5, 70.5 and 65.5 degrees at typical, slow and fast against 66.4,
    68.5 and 63.3, buffer_loop, signoff sim, extracted ref_buffer), failed model_settling at
-   43.5 % in the first signoff run of the change. The transistor kick settled to 1 mV in 190 ns and
-   the model in 273 ns. A small kick (0.2 pF, experiment on the schematic with the drawn
+   43.5 % in the first signoff run of the change. The transistor kick settled to 1 mV in 190 ns
+   and the model in 273 ns. A small kick (0.2 pF, experiment on the schematic with the drawn
    wiring's largest loads) showed lobes of about 1 % of the step in the transistors' recovery,
    at 180 and 280 ns, which sit at the 1 mV band of an 82 mV kick and which the model's two-pole
    loop does not carry. Fits of the open-loop gain with a forward doublet, over bands around the

@@ -295,7 +295,7 @@ only node of note is da. It carries the gates of XMNO and XM2A (about 0.5 pF) an
 with the small capacitance at vcn0, about 0.66 pF in all, and the drawn wiring adds about
 0.1 pF. With the level shift, ha carries only tens of fF, and the loop's crossover would move
 to about 50 MHz, past the level shift's own pole gm(XMLA) / C(da) of about 31 uS / 0.7 pF, near
-7 MHz. Without compensation an experiment gave 8.2 dB of peaking at typical.
+7 MHz. Without compensation an experiment (schematic) gave 8.2 dB of peaking at typical.
 
 A capacitor CLS across the level shift ties ha to da above the level shift's pole, so the loop
 sees one dominant node again. The level shift's pole turns into a doublet, a pole at
@@ -343,13 +343,13 @@ and 80 fF on db) added as capacitors.
 Without wire loads the buffer's margin at 1.5 pF is 70.2 degrees at typical and 67.7 at fast,
 against 71.8 and 69.4 for today's stage, so the drawn wiring costs about 3 degrees more. The
 kick's recovery weighs on the choice as well. With 1 pF the follower leaves lobes of about 1 %
-of the kick's step in the output's recovery (a small kick, experiment), which the model's
+of the kick's step in the output's recovery (a small kick, experiment, schematic), which the model's
 two-pole loop does not carry, and a transistor kick that settles to 1 mV in 190 ns against the
 model's 273 ns. 1.5 pF keeps the two within 10 %, 2 pF within 2 %, and 3.6 pF, where the
 level shift's pole and zero cancel, slows the kick to 430 ns (model bench, typical, extracted
 buffer). CLS is 1.5 pF, which keeps about 3 degrees of the buffer's margin at fast and about
-1.9 dB of the follower's. The row follower_peaking holds the peaking to 2.3 dB (about 45 degrees of the loop's own margin) at
-every corner, at rest and at both input steps, on the buffer itself: the extracted netlist in
+1.9 dB of the follower's. The row follower_peaking holds the peaking to 2.3 dB (about 45
+degrees of the loop's own margin) at every corner, at rest and at both input steps, on the buffer itself: the extracted netlist in
 both signoff configurations, and the schematic at the crossings of ``make crossings``. The
 buffer's phase margin stays judged by buffer_pm at every corner.
 

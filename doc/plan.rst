@@ -281,10 +281,11 @@ same ten corners) gives these least margins:
      - 0.953 / 0.276 / 570
      - 1.786
 
-The current source XMIA keeps AVDD - ha of at least 1.2 V (slow, 3.0 V) against a VDSAT of 0.27 to
-0.50 V (the larger figures hot), so buffer_saturation covers XMIA/B as well. The lower edge of the input window, VGS1 + VDSAT2, does not move, so the sink
-XM2B stays the least margin of the stack and the own row crossing_window (98.2 mV against 100 mV
-at ss with bcs passives) is not changed by this plan.
+The current source XMIA keeps AVDD - ha of at least 1.2 V (slow, 3.0 V) against a VDSAT of 0.27
+to 0.50 V (the larger figures hot), so buffer_saturation covers XMIA/B as well. The lower edge
+of the input window, VGS1 + VDSAT2, does not move, so the sink XM2B stays the least margin of
+the stack and the own row crossing_window (98.2 mV against 100 mV at ss with bcs passives) is
+not changed by this plan.
 
 The follower's own loop
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -343,15 +344,16 @@ and 80 fF on db) added as capacitors.
 Without wire loads the buffer's margin at 1.5 pF is 70.2 degrees at typical and 67.7 at fast,
 against 71.8 and 69.4 for today's stage, so the drawn wiring costs about 3 degrees more. The
 kick's recovery weighs on the choice as well. With 1 pF the follower leaves lobes of about 1 %
-of the kick's step in the output's recovery (a small kick, experiment, schematic), which the model's
-two-pole loop does not carry, and a transistor kick that settles to 1 mV in 190 ns against the
-model's 273 ns. 1.5 pF keeps the two within 10 %, 2 pF within 2 %, and 3.6 pF, where the
-level shift's pole and zero cancel, slows the kick to 430 ns (model bench, typical, extracted
-buffer). CLS is 1.5 pF, which keeps about 3 degrees of the buffer's margin at fast and about
-1.9 dB of the follower's. The row follower_peaking holds the peaking to 2.3 dB (about 45
-degrees of the loop's own margin) at every corner, at rest and at both input steps, on the buffer itself: the extracted netlist in
-both signoff configurations, and the schematic at the crossings of ``make crossings``. The
-buffer's phase margin stays judged by buffer_pm at every corner.
+of the kick's step in the output's recovery (a small kick, experiment, schematic), which the
+model's two-pole loop does not carry, and a transistor kick that settles to 1 mV in 190 ns
+against the model's 273 ns. 1.5 pF keeps the two within 10 %, 2 pF within 2 %, and 3.6 pF, where
+the level shift's pole and zero cancel, slows the kick to 430 ns (model bench, typical,
+extracted buffer). CLS is 1.5 pF, which keeps about 3 degrees of the buffer's margin at fast and
+about 1.9 dB of the follower's. The row follower_peaking holds the peaking to 2.3 dB (about 45
+degrees of the loop's own margin) at every corner, at rest and at both input steps, on the
+buffer itself: the extracted netlist in both signoff configurations, and the schematic at the
+crossings of ``make crossings``. The buffer's phase margin stays judged by buffer_pm at every
+corner.
 
 Cost
 ~~~~

@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all kick test pytest signoff netlists core-sweep crossings layout layout-plot logic frames clean
+.PHONY: all kick test pytest signoff netlists core-sweep crossings layout layout-check layout-plot logic frames clean
 
 all: kick
 
@@ -31,7 +31,7 @@ signoff: layout logic
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).log; done; \
 	exit $$status
 
-test: pytest signoff
+test: pytest layout-check signoff
 
 # the controller's RTL for the macro runs, loaded by ngspice's d_cosim
 logic: build/logic/misabref_tac.vvp
@@ -51,6 +51,11 @@ frames:
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(KLAYOUT_PYTHON) layout/ref_buffer.py build/layout/ref_buffer.gds
+
+# every netlist device drawn once at its size, and the supply rails rated for the force-mode
+# current with no other riser carrying it
+layout-check:
+	$(KLAYOUT_PYTHON) layout/ref_buffer.py --check
 
 # doc/ref_buffer_layout.png is generated here and committed
 layout-plot: layout

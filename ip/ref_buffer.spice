@@ -34,8 +34,8 @@ XMC1A ha vcni ca avss sg13_hv_nmos w=8u l=0.5u       ; input cascode, equal to X
 XMC1B hb vcni cb avss sg13_hv_nmos w=8u l=0.5u       ; same as XMC1A
 XM1A ca inp sa avss sg13_hv_nmos w=20u l=2u          ; input follower, 40 um2 for offset, weak inversion
 XM1B cb tap sb avss sg13_hv_nmos w=20u l=2u          ; same as XM1A
-XM2A sa da avss avss sg13_hv_nmos w=8u l=4u          ; follower sink and adaptive tail: carries Ib + i3b; wide for a small VDSAT, which sets the lower window edge VGS1 + VDSAT2
-XM2B sb db avss avss sg13_hv_nmos w=8u l=4u          ; same as XM2A, carries Ib + i3a
+XM2A sa da avss avss sg13_hv_nmos w=8u l=4u ng=2     ; follower sink and adaptive tail: carries Ib + i3b; wide for a small VDSAT, which sets the lower window edge VGS1 + VDSAT2; XMNO's 4 um unit
+XM2B sb db avss avss sg13_hv_nmos w=8u l=4u ng=2     ; same as XM2A, carries Ib + i3a
 
 * Level shift: ha sits VGSL (0.76 to 0.95 V) above da, which gives the cascode its room. XCLSA
 * ties ha to da above the follower's pole gm/C(da), so the follower's own loop keeps da as its
@@ -52,14 +52,14 @@ XM3A c3a inp sb avss sg13_hv_nmos w=20u l=2u         ; same as XM1A, so i3a = Ib
 XM3B c3b tap sa avss sg13_hv_nmos w=20u l=2u         ; same as XM1A
 XMC3A x vcni c3a avss sg13_hv_nmos w=8u l=0.5u       ; cascode, holds XM3A's drain at ca, where XM1A's drain is
 XMC3B y vcni c3b avss sg13_hv_nmos w=8u l=0.5u       ; same as XMC3A
-XMPX x x avdd avdd sg13_hv_pmos w=8u l=1u            ; adaptive load: diode carrying i3a, and 40 uA in force mode
-XMPY y y avdd avdd sg13_hv_pmos w=8u l=1u            ; same as XMPX, so both pairs see equal drains
+XMPX x x avdd avdd sg13_hv_pmos w=8u l=1u ng=2       ; adaptive load: diode carrying i3a, and 40 uA in force mode; XMPO's 4 um unit
+XMPY y y avdd avdd sg13_hv_pmos w=8u l=1u ng=2       ; same as XMPX, so both pairs see equal drains
 
 * output branch: B = 8 from x, B/2 = 4 from da (which carries Ib + i3b, twice i3b at rest)
-XMPO po x avdd avdd sg13_hv_pmos w=64u l=1u ng=8     ; 8 times XMPX, 16 uA at rest, 320 uA in force mode
+XMPO po x avdd avdd sg13_hv_pmos w=64u l=1u ng=16    ; 8 times XMPX, 16 uA at rest, 320 uA in force mode; XMPX and XMPY drawn inside its fingers
 XMCPO out vcp0 po avdd sg13_hv_pmos w=64u l=0.5u ng=8 ; output cascode for gain; wide, so XMPO keeps its drain room in force mode
 XMCNO out vcn0 no avss sg13_hv_nmos w=16u l=0.5u ng=2 ; output cascode for gain
-XMNO no da avss avss sg13_hv_nmos w=32u l=4u ng=4    ; 4 times XM2A, 16 uA at rest
+XMNO no da avss avss sg13_hv_nmos w=32u l=4u ng=8    ; 4 times XM2A, 16 uA at rest; XM2A and XM2B drawn inside its fingers
 
 * Dynamic cascode gates: follow x and da above 1/(R_large*Cbat), sit at vcp and vcn below. The
 * charge that R_large passes during each kick returns through Cbat between the kicks and pulls
@@ -104,7 +104,7 @@ XRLO24 lo23 lo24 avss rppd w=0.5u l=37.5u         ; R_low unit
 XRLO25 lo24 lo25 avss rppd w=0.5u l=37.5u         ; R_low unit
 XRLO26 lo25 avss avss rppd w=0.5u l=37.5u         ; R_low unit
 XCUP fb tap cap_cmim w=51.6u l=51.6u                 ; 4 pF: divider pole and zero near 0.5 MHz, flat at crossover
-XCLO tap avss cap_cmim w=17.3u l=17.3u               ; 0.45 pF: with the input gates, estimated at 0.17 pF, about 4/26 of XCUP, so the ratio holds at all frequencies
+XCLO tap avss cap_cmim w=14u l=14u                   ; 0.29 pF: with the input gates and the tap's 109 fF of extracted wire, 4/26 of XCUP, so the ratio holds to the crossover
 
 * force pair, PMOS, on only while force_hv is high. Tail 160 uA, output mirrors 4 times each side:
 * 12 V/us at slow between 0.8 and 1.6 V (10 to 90 percent); mirrors of 8 cost the phase margin.

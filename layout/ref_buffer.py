@@ -3,7 +3,9 @@
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,13 +29,32 @@ PCELL_GAP = 1.2        # active to active between PCells
 GROUP_GAP = 2.0        # between groups of devices
 WELL_GAP = 3.0         # NWell to NWell at another potential
 TRACK_SPACE = 0.4      # Metal3 track to track, above the wide-metal space
-WIDE_NETS = {"out": 1.0, "po": 1.0, "ft": 1.0, "no": 0.6, "avss": 1.0}
+WIDE_NETS = {"out": 1.0, "po": 1.0, "ft": 1.0, "no": 0.6}
+# The supplies' pins sit on the row rails, which carry the rows' currents to them. The channel's
+# avdd track feeds only the level shifts' drains, and its avss track is the divider's own return,
+# joined to the rail at the pin.
+RAIL_PINS = {"avss", "avdd"}
+RAIL_PIN_X = -1.0         # left end of both rails, where their pins sit
+PIN_REACH = 2.0           # a riser that leaves a rail this near its pin carries no row current
+QUIET = ["avss", "vcp0", "vcn0"]  # top of the channel, in this order: the 4 MOhm nodes away from out and fb
 # internal nets that the benches probe by name, labelled on their tracks
 PROBED = {"ha", "hb", "ca", "cb", "da", "db", "sa", "sb", "c3a", "c3b", "x", "y", "vcni", "ibg", "tap"}
 SEGMENT_MAX = 40.0     # a long resistor is cut into equal series segments no longer than this
 RES_PITCH = 1.4        # resistor columns
 DIVIDER_DUMMIES = 1    # dummy units at each end of the divider
 CC_FINGER_MAX = 10.0   # finger width in the input array, so that every N+ area is near the tie
+
+# The kit's maximum DC current densities (SG13G2 Process Specification, Maximum Current
+# Densities) and the largest current the rails return: force mode, 0.53 mA steady and 0.75 mA
+# while the output slews down at the slow corner, rounded up.
+RETURN_CURRENT = 1.0       # mA
+METAL_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0}
+STUB_MA = 0.36             # a Metal1 line of 0.16 to 0.36 um
+FORCE_DEVICES = ("XMFO", "XMPO")  # the output devices that carry the force-mode current
+SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088}
+# The kit's resistor models: sheet resistance (Ohm), head resistance times width (Ohm um) and
+# width offset (um), so that a resistor cut into segments keeps its value
+RESISTOR_MODELS = {"rhigh": (1360.0, 80.0, -0.04), "rppd": (260.0, 35.0, 0.006)}
 
 
 def snap(value, grid=0.005):
@@ -112,6 +133,10 @@ class Layout:
         self.top = self.layout.create_cell(CELL)
         self.canvas = Canvas(self.layout, self.top)
         self.pcells = {}
+        self.placed = {}  # instance: [(w, l)] of every finger, segment or plate drawn
+        self.rails = {}   # net: (width, length) of its rail, Metal1 and Metal2 each
+        self.rail_risers = []  # (net, distance from the rail's pin) of risers that leave a rail
+        self.stubs = {}   # instance: Metal1 stubs from its stripes to its rail
         self.risers = []  # (x, y, net, side): side "below" reaches its track on Metal2, "above" on Metal4
         # nets that leave the resistor block: those of the other devices, and the ports
         self.outer = set(self.ports) | {net for one in self.devices.values() if one.model not in ("rppd", "rhigh")
@@ -132,7 +157,11 @@ class Layout:
         y_n = RAIL_GAP + RAIL_H
         cv_n = self.canvas.moved(db.DTrans(db.DVector(0, y_n)))
         n_right, n_tall = self.draw_row(cv_n, nmos, "avss", "nmosHV", 0.0)
-        self.rail(cv_n, -1.0, n_right + 1.0, "avss", "ptap")
+        self.rail(cv_n, RAIL_PIN_X, n_right + 1.0, "avss", "ptap")
+        # the divider's own return, from the channel down to the rail at the pin
+        point = cv_n.point(-0.7, -RAIL_GAP - 0.2)
+        self.risers.append((point.x, point.y, "avss", "below"))
+        self.rail_risers.append(("avss", 0.3))
         cv_n.rect("ThickGateOx", -0.6, -0.6, n_right + 0.6, n_tall + 1.0)
         channel0 = y_n + n_tall + 1.6
 
@@ -156,7 +185,7 @@ class Layout:
             else:
                 cv_p.rect("NWell", x1 - 0.8, -0.8, x2 + 0.8, p_tall + 1.0)
         cv_p.rect("ThickGateOx", -0.8, -0.8, p_right + 0.8, p_tall + 1.0)
-        self.rail(cv_p, -1.0, p_right + 1.0, "avdd", None)
+        self.rail(cv_p, RAIL_PIN_X, p_right + 1.0, "avdd", None)
         p_bottom = y_p - p_tall - 1.6
         # resistor block and capacitors right of the PMOS row, beside the output branch
         cv_r = cv_up.moved(db.DTrans(db.DVector(0, p_bottom + 2.6)))
@@ -170,7 +199,8 @@ class Layout:
         for rx, _, net, _ in self.risers:
             nets.setdefault(net, []).append(rx)
         y, tracks = channel0, {}
-        for net in sorted(nets, key=lambda net: (min(nets[net]), net)):
+        order = sorted(nets, key=lambda net: (net in QUIET, QUIET.index(net) if net in QUIET else min(nets[net]), net))
+        for net in order:
             width = WIDE_NETS.get(net, 0.3)
             tracks[net] = (y + width / 2, width)
             y += width + TRACK_SPACE
@@ -193,8 +223,9 @@ class Layout:
                 cv.square("Via3", rx, ty, 0.19)
         for net, (ty, width) in tracks.items():
             xs = [rx for rx, _, other, _ in self.risers if other == net]
-            cv.rect("Metal3", left if net in self.ports else min(xs) - 0.3, ty - width / 2, max(xs) + 0.3, ty + width / 2)
-            if net in self.ports:
+            pinned = net in self.ports and net not in RAIL_PINS
+            cv.rect("Metal3", left if pinned else min(xs) - 0.3, ty - width / 2, max(xs) + 0.3, ty + width / 2)
+            if pinned:
                 pin = db.DBox(left, ty - width / 2, left + 0.5, ty + width / 2)
                 self.top.shapes(self.layout.layer(LAYERS["Metal3"][0], PIN)).insert(pin)
                 self.label(self.top, "Metal3", net, left + 0.25, ty)
@@ -241,6 +272,8 @@ class Layout:
         """One PCell of fingers that share their stripes; return its right edge."""
         wf, l, count = run[0].wf, run[0].l, len(run)
         pitch = snap(l + STRIPE)
+        for finger in run:
+            self.placed.setdefault(finger.name, []).append((wf, l))
         cv.place(self.pcell(kind, w=f"{snap(wf * count):g}u", l=f"{l:g}u", ng=str(count)), x0, 0)
         side = "below" if kind == "nmosHV" else "above"
         stripes = [run[0].left] + [finger.right for finger in run]
@@ -248,6 +281,8 @@ class Layout:
             xs = x0 + i * pitch
             if net == rail:
                 cv.rect("Metal1", xs, -RAIL_GAP, xs + 0.3, 0.3)
+                for name in {finger.name for finger in run[max(0, i - 1):i + 1]}:
+                    self.stubs[name] = self.stubs.get(name, 0) + 1
             else:
                 self.spot(cv, xs + 0.15, wf - 0.35, net, side)
         right = x0 + count * pitch + 0.3
@@ -300,6 +335,12 @@ class Layout:
             self.tie(cv, x1 + 0.3, x2 - 0.3, (top + bottom) / 2, kind)
         middle = cv.point((x1 + x2) / 2, (top + bottom) / 2)
         self.label(cv.cell, "Metal2", net, middle.x, middle.y)
+        if net in RAIL_PINS:
+            pin = cv.trans * db.DBox(x1, bottom, x1 + 0.5, top)
+            cv.cell.shapes(self.layout.layer(LAYERS["Metal2"][0], PIN)).insert(pin)
+            centre = cv.point(x1 + 0.25, (top + bottom) / 2)
+            self.label(cv.cell, "Metal2", net, centre.x, centre.y)
+        self.rails[net] = (RAIL_H, x2 - x1)
 
     def label(self, cell, metal, net, x, y):
         cell.shapes(self.layout.layer(LAYERS[metal][0], LABEL)).insert(db.DText(net, x, y))
@@ -308,8 +349,8 @@ class Layout:
     def draw_resistors(self, cv, columns, x0):
         """Columns of resistor units, terminals toward the channel (local y < 0), avss on a strap above.
 
-        columns: [(model, w, l, near net, far net, level)], level being the bar level of a chain's
-        inner nets. Inner nets are those found at exactly two terminals of one side."""
+        columns: [(model, w, l, near net, far net, level, instance)], level being the bar level of a
+        chain's inner nets. Inner nets are those found at exactly two terminals of one side."""
         xs = []
         x = x0
         for i, column in enumerate(columns):
@@ -321,8 +362,9 @@ class Layout:
         near_levels, far_levels = (-1.3, -2.1), (longest + 1.0, longest + 1.8)
         strap = (longest + 2.6, longest + 3.6)
         terminals = {}
-        for x, (model, w, l, near, far, level) in zip(xs, columns):
+        for x, (model, w, l, near, far, level, name) in zip(xs, columns):
             cv.place(self.pcell(model, w=f"{w:g}u", l=f"{l:g}u"), x, 0)
+            self.placed.setdefault(name, []).append((w, l))
             xc = x + w / 2
             if near == far == "avss":  # dummy: shorted by Metal1 from end to end, and tied to avss
                 cv.rect("Metal1", x + 0.02, -0.43, x + w - 0.02, strap[0] + 0.1)
@@ -365,6 +407,7 @@ class Layout:
         top_net, bottom_net = one.nodes[:2]
         w, l = one.w, one.l
         cv.place(self.pcell("cmim", w=f"{w:g}u", l=f"{l:g}u"), x0, 0)
+        self.placed.setdefault(name, []).append((w, l))
         # bottom plate: a Metal5 tab below the plate
         xb = x0 + 0.75 * w
         cv.rect("Metal5", xb - 0.6, -2.6, xb + 0.6, -0.5)
@@ -452,15 +495,6 @@ class Special:
     """A part of a row that is not a list of fingers."""
 
 
-class AvssRiser(Special):
-    """A Metal2 riser from the avss rail to the channel."""
-
-    def draw(self, layout, cv, x):
-        point = cv.point(x + 0.3, -RAIL_GAP - 0.2)
-        layout.risers.append((point.x, point.y, "avss", "below"))
-        return x + 0.6
-
-
 class RailRiser(Special):
     """A riser from a PMOS row's rail to the channel, for a net that NMOS terminals take there too."""
 
@@ -469,6 +503,7 @@ class RailRiser(Special):
 
     def draw(self, layout, cv, x):
         layout.spot(cv, x + 0.3, -RAIL_GAP - RAIL_H / 2, self.net, "above")
+        layout.rail_risers.append((self.net, x + 0.3 - RAIL_PIN_X))
         return x + 0.6
 
 
@@ -500,10 +535,12 @@ def build(netlist):
     assert len(sizes) == 1, "the input array's four devices differ in size"
     split = max(1, math.ceil(dev["XM1A"].w / dev["XM1A"].ng / CC_FINGER_MAX))
     m1a, m1b, m3a, m3b = (f(name, split) for name in ("XM1A", "XM1B", "XM3A", "XM3B"))
+    # Each unit is a PCell of its own, so that every device has one finger at a diffusion edge and
+    # one at the shared source, and all units see the same gap to their neighbours.
     cc = []
     for j in range(2 * len(m1a)):
         unit = [m1a[0], m3b[0]] if j % 4 in (0, 3) else [m1b[0], m3a[0]]
-        cc += unit[::-1] if j % 2 else unit
+        cc.append(unit[::-1] if j % 2 else unit)
     no, fo, fd = f("XMNO"), f("XMFO"), f("XMFD")
     nmos = [
         f("XMNB") + f("XMNP") + f("XMNN"), ends(f("XMLSA") + f("XMLSB"), "avss"), f("XMDN"), f("XMDC1"), f("XMDC2"),
@@ -511,14 +548,13 @@ def build(netlist):
         # the followers' cascodes and level shifts mirrored about the input array, so that both
         # halves see the same neighbours
         [dummy(f("XMLA")[0], "avss")] + f("XMLA") + f("XMC1A") + f("XMC3B"),
-        ends(cc, "avss"),
+        [dummy(cc[0][0], "avss")], *cc, [dummy(cc[-1][-1], "avss")],
         f("XMC3A") + f("XMC1B") + f("XMLB") + [dummy(f("XMLB")[0], "avss")],
-        # XMNO's fingers on both sides of XM2A and XM2B
-        [dummy(no[0], "avss")] + no[:1], f("XM2A"), no[1:-1], f("XM2B"), no[-1:] + [dummy(no[0], "avss")],
+        # XM2A and XM2B in XMNO's diffusion, at its unit width
+        ends(interleave(no, f("XM2A") + f("XM2B")), "avss"),
         f("XMCNO"),
         ends(interleave(fo, f("XMFDA")), "avss"),
         ends(interleave(fd, f("XMFM")), "avss"),
-        AvssRiser(),
     ]
     fa, fb = f("XMFA"), f("XMFB")
     force_pair = [finger for i in range(len(fa)) for finger in ((fa[i], fb[i]) if i % 2 == 0 else (fb[i], fa[i]))]
@@ -537,19 +573,44 @@ def build(netlist):
     count = len(up) + len(low)
     up_at = {round((k + 0.5) * count / len(up) - 0.5) for k in range(len(up))}
     unit = dev[up[0][0]]
-    spare = [(unit.model, unit.w, unit.l, "avss", "avss", 0)] * DIVIDER_DUMMIES
+    spare = [(unit.model, unit.w, unit.l, "avss", "avss", 0, "dummy")] * DIVIDER_DUMMIES
     columns, ups, lows = list(spare), iter(enumerate(up)), iter(enumerate(low))
     for position in range(count):
         # a unit enters on the side where the one before it in its chain left: even ones enter near
         i, (name, entry, exit_) = next(ups) if position in up_at else next(lows)
         near, far = (entry, exit_) if i % 2 == 0 else (exit_, entry)
-        columns.append((dev[name].model, dev[name].w, dev[name].l, near, far, 1 if position in up_at else 0))
+        columns.append((dev[name].model, dev[name].w, dev[name].l, near, far, 1 if position in up_at else 0, name))
     columns += spare
     for name in ("XRLP", "XRLN"):
         columns += segments(dev[name])
 
     lay.draw(nmos, pmos, columns, [name for name in dev if dev[name].model == "cap_cmim"])
     return lay
+
+
+def resistance(model, w, l):
+    sheet, head, offset = RESISTOR_MODELS[model]
+    return sheet * l / (w + offset) + 2 * head / w
+
+
+def placement_faults(lay):
+    """Every netlist device drawn exactly once at its size: fingers add up to W, segments to R."""
+    faults = [f"{name} is drawn but not in the netlist" for name in lay.placed
+              if name != "dummy" and name not in lay.devices]
+    for name, one in lay.devices.items():
+        parts = lay.placed.get(name, [])
+        if not parts:
+            faults.append(f"{name} is not drawn")
+        elif one.model in RESISTOR_MODELS:
+            drawn = sum(resistance(one.model, w, l) for w, l in parts)
+            if abs(drawn / resistance(one.model, one.w, one.l) - 1) > 2e-4:
+                faults.append(f"{name} is drawn at {drawn:.6g} Ohm")
+        elif one.model == "cap_cmim":
+            if parts != [(one.w, one.l)]:
+                faults.append(f"{name} is drawn as {parts}")
+        elif abs(sum(w for w, _ in parts) - one.w) > 1e-3 or {l for _, l in parts} != {one.l}:
+            faults.append(f"{name} is drawn as {len(parts)} fingers of {sorted(set(parts))}")
+    return faults
 
 
 def ends(fingers, net):
@@ -579,22 +640,78 @@ def segments(one):
     else:
         count += count % 2
     nets = [a] + [f"{one.name.lower()}_{i}" for i in range(1, count)] + [b]
-    length = snap(one.l / count)
-    return [(one.model, one.w, length, *((nets[i], nets[i + 1]) if i % 2 == 0 else (nets[i + 1], nets[i])), 0)
-            for i in range(count)]
+    length = snap(segment_length(one, count))
+    return [(one.model, one.w, length, *((nets[i], nets[i + 1]) if i % 2 == 0 else (nets[i + 1], nets[i])), 0,
+             one.name) for i in range(count)]
+
+
+def segment_length(one, count):
+    """Length of each of count segments whose heads and bodies add up to the resistor's value.
+
+    Every segment brings two heads, so the bodies are shortened by the count - 1 extra pairs."""
+    sheet, head, offset = RESISTOR_MODELS[one.model]
+    heads = 2 * head / one.w * (count - 1)
+    return (one.l - heads * (one.w + offset) / sheet) / count
 
 
 def load_kit():
     sys.path.append(str(KIT / "python"))
     sys.path.append(str(KIT / "python" / "pycell4klayout-api" / "source" / "python"))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The PCell library writes and deletes fixed file names in the temporary folder, so two
+    # scripts that load it at once break each other. Each load gets a folder of its own.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="ref_buffer_kit_")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = None
+
+
+def return_faults(lay):
+    """Rails and their pins rated for the largest current, which no other riser carries."""
+    faults = []
+    for net in RAIL_PINS:
+        if net not in lay.rails:
+            faults.append(f"{net} has no rail with a pin")
+            continue
+        width, _ = lay.rails[net]
+        rating = width * sum(METAL_MA_PER_UM.values())
+        if rating < RETURN_CURRENT:
+            faults.append(f"{net} rail rated {rating:.2f} mA, under {RETURN_CURRENT} mA")
+    for net, distance in lay.rail_risers:
+        if abs(distance) > PIN_REACH:
+            faults.append(f"a riser leaves the {net} rail {distance:.1f} um from its pin")
+    for name in FORCE_DEVICES:
+        stubs = lay.stubs.get(name, 0)
+        if not stubs or RETURN_CURRENT / stubs > STUB_MA:
+            faults.append(f"{name} reaches its rail through {stubs} stubs, under {RETURN_CURRENT} mA")
+    return faults
+
+
+def return_report(lay):
+    lines = []
+    for net, (width, length) in sorted(lay.rails.items()):
+        ohm_per_um = 1 / sum(width / sheet for sheet in SHEET_OHM.values())
+        lines.append(f"{net} rail: {width:g} um of Metal1 and Metal2, rated "
+                     f"{width * sum(METAL_MA_PER_UM.values()):.1f} mA, {length:.1f} um, "
+                     f"{ohm_per_um * length * RETURN_CURRENT:.2f} mV end to pin at {RETURN_CURRENT:g} mA")
+    for name in FORCE_DEVICES:
+        lines.append(f"{name}: {lay.stubs.get(name, 0)} stubs to its rail")
+    return lines
 
 
 def main(argv):
     if len(argv) != 2:
-        sys.exit("usage: ref_buffer.py OUT.gds")
+        sys.exit("usage: ref_buffer.py OUT.gds | --check")
     load_kit()
     lay = build(ROOT / "ip" / f"{CELL}.spice")
+    if argv[1] == "--check":
+        faults = placement_faults(lay) + return_faults(lay)
+        for line in faults:
+            print(f"FAIL {line}")
+        for line in return_report(lay):
+            print(line)
+        sys.exit(1 if faults else 0)
     out = Path(argv[1])
     out.parent.mkdir(parents=True, exist_ok=True)
     lay.layout.write(str(out))

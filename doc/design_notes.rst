@@ -70,11 +70,40 @@ the input gates at tap would otherwise add a pole. On its own it made the divide
 from 26/30 at DC to nearly 1 at high frequency. A large step then arrived in two parts: a fast
 one to VOUT = bufin, and the last 13 percent with the divider's own time constant of about
 270 ns. The force-mode step at slow reached only 7.7 V/us from 10 to 90 percent (slew, slow,
-extracted buffer). XCLO (0.45 pF from tap to avss) with the input gates, which we estimate at
-0.17 pF from their area, makes the capacitive ratio about equal to the resistive one. In an
-experiment at slow with the 2 pF hold of that time, 0.3, 0.45 and 0.6 pF gave 10.1, 10.8 and
-11.4 V/us. With the hold switched off in force mode (see Observe recovery below) the slew
-rate at slow is 14.1 V/us (slew, slow, CI run).
+extracted buffer). XCLO from tap to avss makes the capacitive ratio equal to the resistive one,
+together with the input gates and the tap's wire.
+
+XCLO was first sized at 0.45 pF against an estimate of 0.17 pF for the gates. The drawn tap runs
+about 400 um from the input array to the capacitors and extracts at 109 fF of wire, so the
+divider's ratio above its doublet was 0.969 of its DC value. That left a doublet of about 330 ns
+in the kick's tail (block_divider_fast_ratio 0.970 and block_divider_tau_ns 329, model, typical,
+extracted buffer). XCLO is now sized on the extracted netlist. An AC run of ref_buffer in its
+loop into 27 pF (experiment, typical) read v(tap)/v(fb) at 1 and 3 MHz against 100 Hz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - XCLO
+     - 1 MHz
+     - 3 MHz
+   * - 17.3 um square (0.45 pF)
+     - 0.974
+     - 0.969
+   * - 15 um square
+     - 0.993
+     - 0.992
+   * - 14 um square (0.29 pF)
+     - 1.000
+     - 1.001
+   * - 13 um square
+     - 1.007
+     - 1.009
+
+At 14 um the ratio stays within 0.1 percent of its DC value up to 3 MHz, and the model's fit
+reads block_divider_fast_ratio 1.003 (model, typical, extracted buffer). The kick settles
+without the tail. kick_error at typical fell from 0.226 to 0.074 mV and kick_early from 28.3 to
+26.9 mV, buffer_pm moved from 66.4 to 65.6 degrees, and the force-mode step at slow reads
+13.9 V/us (kick, buffer_loop and slew, signoff sim, extracted buffer).
 
 Input stage headroom
 --------------------
@@ -227,6 +256,53 @@ blocks, and the mismatch rows are judged at mean plus and minus three sigma of 3
 The 80 ns error grew by 2 to 6 mV, because the level shift's doublet slows the first 100 ns of
 the NMOS half. It is the instant at which a SAR decides its first bits, so model_inl, a stretch
 row, moved from 3.375 to 3.5 LSB.
+
+Drawn buffer
+------------
+
+layout/ref_buffer.py draws ref_buffer from the kit's PCells, and ``make layout-check`` runs the
+same script's own check against the netlist. It fails when a netlist device is not drawn exactly
+once at its size (fingers that add up to W, resistor segments that add up to R), when a supply
+rail is rated under the block's largest current, or when a riser leaves a supply rail away from
+its pin. Two planted faults of ref_buffer's configuration test it: a dropped input unit and a
+riser from the avss rail at the row's far end.
+
+Supply returns
+   The largest current the block returns is the force-mode current, about 0.53 mA steady and
+   0.75 mA while the output slews down at slow. The check takes 1 mA and the kit's maximum DC
+   current densities (SG13G2 Process Specification, Maximum Current Densities): 1 mA/um in
+   Metal1, 2 mA/um in Metal2, 0.36 mA in a Metal1 line of 0.16 to 0.36 um and 0.4 mA a via. In
+   the first layout the whole NMOS row reached the avss track through one 0.2 um Metal2 riser
+   with one Via2, rated 0.4 mA, in the middle of the block, and the divider's lowest unit joined
+   the same track between that riser and the pin. Both supply pins now sit on the row rails
+   (3 um of Metal1 and Metal2, rated 9 mA), at their left ends. The avss track in the channel is
+   the divider's own return. It carries R_low's end, XCLO's bottom plate and the resistor
+   dummies, and it drops onto the rail at the pin. The avdd track carries only the level shifts'
+   drains. ``make layout-check`` prints the rails' drop from their far end to the pin with all
+   1 mA at that end, 4.75 mV for avss over 291 um and 2.72 mV for avdd over 167 um (the kit's
+   typical sheet resistances). The force-mode sink XMFO reaches the rail through 6 stubs and
+   XMPO through 10, so no stub carries more than 0.17 mA.
+
+Matching
+   Each input unit (XM1A with XM3B on sa, XM1B with XM3A on sb) is a two-finger PCell of its own,
+   so every device has one finger with its drain at a diffusion edge and its source on the
+   shared stripe. Before, the two middle units merged into one four-finger PCell, and the
+   distance from gate to diffusion edge differed from device to device (0.34 to 7.48 um).
+   XMPX and XMPY now sit in the middle of XMPO's diffusion and XM2A and XM2B in the middle of
+   XMNO's, all at the 4 um unit width (XMPO 16 fingers, XMNO 8, the others 2), with dummies on
+   the shared diffusion at both ends.
+
+Quiet tracks
+   vcp0 and vcn0 hang on 4 MOhm, so their tracks now lie at the top of the channel beside the
+   divider's return, away from out and fb. Extracted coupling from fb fell from 26 to 0.05 fF
+   (vcp0) and 27 to 0.13 fF (vcn0), and from out to vcp0 from 9.6 to 1.3 fF.
+
+R_large segments
+   R_large (1352 um of rhigh) is drawn as 34 segments, and every segment brings its own two heads
+   of 160 Ohm. The 33 extra pairs would add 10.6 kOhm (0.26 percent), so the segments are
+   shortened to 39.66 um and the drawn resistor equals the netlist's value within 0.02 percent.
+
+The block is 537.3 x 101.9 um (``make layout``).
 
 Simulator practice
 ------------------
@@ -1609,3 +1685,13 @@ Open-loop gain of 49 dB
    The buffer drives its own 600 kOhm divider, so its DC gain is about gm times 600 kOhm times
    the feedback factor. Row buffer_gain (75 dB) is a stretch row and stays open.
 
+PCell library loads broke each other
+   The first signoff run of the layout check's planted faults failed on a clean copy. Four copies
+   loaded the kit's PCell library at once, and the library writes and deletes a file of a fixed
+   name in the temporary folder, so one load removed another's file. The script now gives each
+   load a temporary folder of its own.
+
+Placement check inside the GDS build
+   With the placement check in ``make layout``, the planted fault input_unit_dropped stopped the
+   build, which signoff counts as no catch, and LVS no longer saw the fault. The check runs as
+   ``make layout-check``, with its own planted faults, and input_unit_dropped still fails lvs.

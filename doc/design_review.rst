@@ -432,3 +432,71 @@ pull-downs and the exit from force mode, leakage into ha at 125 C (about 2 uV of
 supply current (71.0 uA at typical), the noise (the level shift adds under 1 % of the
 follower's), the offset of the level shift and the cascodes (under 20 uV at sa), and the CI
 time.
+
+Review of the drawn buffer and the model
+----------------------------------------
+
+A review of the drawn ref_buffer built the GDS from a clean clone, logged its PCells and tracks,
+measured its shapes and read the CI run's DRC, LVS and extraction. A review of the Python model
+ran its tests, derived its equations again by hand and changed its code in copies to see which
+tests failed. DRC and LVS were clean, and the cases below are those that they cannot see. Each
+got a run or a test that would have caught it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DB-1
+     - The whole NMOS row and its ties reached the avss track and pin through one Metal2 riser,
+       0.2 by 37.6 um with one Via2, in the middle of the block. Force mode returns about
+       0.53 mA steady and 0.75 mA while slewing down, above the kit's rating for that width and
+       via, and the rail sat about 24 mV above the pin in force mode.
+     - serious
+     - Both supply pins sit on the row rails (3 um of Metal1 and Metal2, rated 9 mA), and no
+       riser leaves a rail away from its pin. The channel's avss and avdd tracks carry only the
+       divider and the level shifts' drains.
+     - ``make layout-check`` (rail rating at 1 mA, risers within 2 um of the pin, stubs of
+       XMFO and XMPO), and its planted fault avss_riser_mid_row.
+   * - DB-2
+     - The divider's lowest unit joined the avss track between the pin and that riser, so out
+       moved by about -1.4 mV in force mode and by -0.1 to -0.2 mV while the output sinks.
+     - serious
+     - R_low's end, XCLO and the resistor dummies return on the channel's avss track, which
+       carries nothing else and drops onto the rail at the pin.
+     - ``make layout-check`` and avss_riser_mid_row, which joins the row to that track.
+   * - DB-3
+     - The input array's order D 1A 3B 3A 1B 1B 3A 3B 1A D had coinciding centroids, but the
+       two middle units merged into one four-finger PCell, so the distance from gate to
+       diffusion edge was 0.34/2.72 um for 1A, 2.72/0.34 for 3B, 0.34/7.48 for 3A and 2.72/5.10
+       for 1B. XMPX sat at a diffusion edge while XMPO's fingers were inside, and XM2A was a
+       separate finger beside XMNO's.
+     - serious
+     - Every input unit is a two-finger PCell of its own, at one gap from its neighbours. XMPX
+       and XMPY sit in the middle of XMPO's diffusion and XM2A and XM2B in the middle of XMNO's,
+       at the 4 um unit width, with dummies on the shared diffusion.
+     - ``make layout-check`` (every netlist device drawn exactly once at its size), its planted
+       fault input_unit_dropped_placement, lvs with input_unit_dropped, and
+       tests/test_layout.py.
+   * - DB-4
+     - The tap track runs about 400 um to the capacitors and extracts at about 0.1 pF, which
+       XCLO left out. The divider's ratio above its doublet was 0.969 of its DC ratio, a doublet
+       of about 330 ns in the kick's tail.
+     - minor
+     - XCLO sized on the extracted netlist, 0.29 pF (14 um square). v(tap)/v(fb) holds within
+       0.1 percent of its DC value to 3 MHz, and the force-mode step at slow keeps 13.9 V/us.
+     - block_divider_fast_ratio of the model bench (1.003, typical), kick_error, buffer_pm and
+       slew_rate at every corner they run.
+   * - DB-5
+     - vcp0 and vcn0 (4 MOhm nodes) ran beside out and fb, 26 fF from vcp0 to fb. avdd had no
+       pin shape. R_large drawn in segments adds the heads of every segment.
+     - minor
+     - vcp0 and vcn0 lie at the top of the channel beside the divider's return (0.05 fF to fb).
+       AVDD's pin sits on the PMOS rail. The segments are shortened so that the drawn R_large
+       equals the netlist's.
+     - The extraction (coupling), lef and lvs of signoff, and the resistance check of ``make
+       layout-check`` with tests/test_layout.py.

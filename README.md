@@ -29,7 +29,7 @@ misabref_tac <-- TCK TDI TLD RST_N, --> TDO
 | bg_erramp | ip/bg_erramp.spice | Folded PMOS-input first stage whose sinks are degenerated in rppd against offset, PMOS common-source second stage, so vg follows AVDD above the loop's dominant pole |
 | bg_startup | ip/bg_startup.spice | Pulls vg down while the core carries no current; a weak always-on branch keeps it armed |
 | bg_trim | ip/bg_trim.spice | 5-bit rppd ladder with NMOS bypass switches; a high bit removes its segment, so VOUT falls as the code rises |
-| ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled cascoded flipped-voltage followers, each with a source-follower level shift (bridged by 1.5 pF) from its high node to its sink's gate that makes room for the input cascode, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 2 pF and 4 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.45 pF; PMOS force pair on only in force mode |
+| ref_buffer | ip/ref_buffer.spice | Super class-AB OTA: cross-coupled cascoded flipped-voltage followers, each with a source-follower level shift (bridged by 1.5 pF) from its high node to its sink's gate that makes room for the input cascode, adaptive load and tail mirrored 8 and 4 times into a cascoded output whose cascode gates follow through 2 pF and 4 MOhm; divider from the fb port in 30 equal units, compensated by 4 pF and 0.29 pF; PMOS force pair on only in force mode |
 | test_mux | ip/test_mux.spice | DVDD-to-AVDD select shifters that hold every switch open without DVDD, fixed observe priority, break-before-make force path fed forward, T-switches; bufin holds on 8 pF while VBG is observed, behind a switch that opens in force mode |
 | misabref_tac | logic/misabref_tac.sv | Serial test-access controller on DVDD: an 8-bit shift register, four select flops loaded at the load edge from a decode of the frame (key 1010, bit 3 low) and four flops holding the loaded key; a pin needs its flop, the key and the other selects clear; RST_N clears every flop and holds every output low |
 | misabref | ip/misabref.spice | Top level with estimated loads on the wiring between blocks |
@@ -69,11 +69,17 @@ on 8 pF, so VOUT stays within 1 mV while the tester loads vbg.
 
 ref_buffer is drawn by layout/ref_buffer.py, a klayout.db script on the kit's PCells that reads
 its sizes from ip/ref_buffer.spice. The four input-path devices sit in one common-centroid
-array with dummies, and the followers' cascodes and level shifts are placed mirrored about it,
-so that both halves see the same neighbours. The mirrors are interdigitated, and the divider's
-30 equal units are interleaved with dummies beside the output branch, with the capacitors to
-their right. The nets that the benches probe by name carry labels on their tracks.
-`make layout` writes build/layout/ref_buffer.gds (528.3 x 102.6 um), which is never committed,
+array of two-finger units with dummies, and the followers' cascodes and level shifts are placed
+mirrored about it, so that both halves see the same neighbours. XMPX and XMPY sit inside XMPO's
+diffusion and XM2A and XM2B inside XMNO's, at one finger width. The divider's 30 equal units are
+interleaved with dummies beside the output branch, with the capacitors to their right. The
+nets that the benches probe by name carry labels on their tracks.
+
+The AVSS and AVDD pins sit on the row rails, which carry the rows' currents, and the divider
+returns to the AVSS pin on a track of its own. `make layout-check` fails when a netlist device
+is not drawn exactly once at its size, when a rail is rated under the force-mode current (1 mA
+against the kit's maximum current densities), or when a riser leaves a rail away from its pin.
+`make layout` writes build/layout/ref_buffer.gds (537.3 x 101.9 um), which is never committed,
 and `make layout-plot` regenerates doc/ref_buffer_layout.png from it.
 
 ![ref_buffer layout](doc/ref_buffer_layout.png)
@@ -169,7 +175,7 @@ and the input array one unit short makes ref_buffer's LVS fail. The datasheet
 `make` draws the buffer, compiles the controller for ngspice and runs the kick bench on the
 whole macro at the typical corner, and prints its figures. These two commands need no other
 set-up than the tools listed below.
-`make test` runs the pytest cases, draws the layout, compiles the controller for ngspice and
+`make test` runs the pytest cases, draws the layout and runs its check, compiles the controller for ngspice and
 runs `signoff run` on every configuration in signoff/. .ci/run installs what the tests need,
 prints signoff/pending and calls `make test`. Other targets:
 

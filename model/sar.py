@@ -114,13 +114,19 @@ def ramp_codes(buffer, sar, c_net, v_settled, per_code=16, repeats=4, dt=1e-9):
 def linearity(codes, units, per_code):
     """DNL and INL in LSB from the code density of a uniform ramp, end-point fit.
 
-    The end codes hold the ramp's overrange and are left out.
+    The end codes hold the ramp's overrange and are left out. The density gives transitions
+    only if the codes never fall along the ramp, so a code that falls is an error.
     """
     codes = np.asarray(codes)
     if codes.size != units * per_code:
         raise ModelError("the ramp must hold per_code inputs for every code")
     if codes.min() < 0 or codes.max() >= units:
         raise ModelError("a code lies outside the converter's range")
+    falls = np.nonzero(np.diff(codes) < 0)[0]
+    if falls.size:
+        index = falls[0]
+        raise ModelError(f"code {codes[index + 1]} follows code {codes[index]} on a rising ramp: "
+                         "the converter is not monotonic, so it has no INL")
     hits = np.bincount(codes, minlength=units).astype(float)
 
     # transition levels in LSB: where code k begins along the ramp

@@ -8,7 +8,7 @@ from model.charge import droop, shared_level, single_pole_settling
 from model.measure import (MeasureError, integrated_noise, level_at, loop_parameters,
                            settling_time, worst)
 from model.noise import noise_figures, output_noise
-from model.sar import Sar, convert, linearity, switched_level
+from model.sar import Sar, convert, linearity, ramp_codes, switched_level
 
 
 def flat_buffer(gm=0.45e-3, beta=26 / 30, second_pole=300e6, dc_gain=1e6, c_load=27e-12):
@@ -311,6 +311,52 @@ def test_missing_code_shows_in_both_directions(moved_to, sign):
     dnl, inl = linearity(codes, 1024, 4)
     assert worst(inl)[0] == pytest.approx(sign, abs=1e-3)
     assert np.min(dnl) == pytest.approx(-1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("swap", [(2047, 2048), (2048, 2047)])
+def test_codes_that_fall_along_the_ramp_fail(swap):
+    codes = ideal_ramp()
+    first, second = swap
+    codes[first], codes[second] = 512, 511
+    if first < second:
+        with pytest.raises(ModelError, match="not monotonic"):
+            linearity(codes, 1024, 4)
+    else:
+        linearity(codes, 1024, 4)
+
+
+class SinglePole:
+    """Linear buffer of one pole on the node it drives (tau = C / gm), with the interface
+    that model/sar.py uses."""
+
+    def __init__(self, gm):
+        self.gm = gm
+
+    @staticmethod
+    def rest(shape=()):
+        return (np.zeros(shape),)
+
+    def advance(self, state, c_node, duration, dt=1e-9):
+        return (state[0] * np.exp(-duration * self.gm / c_node),), None
+
+    @staticmethod
+    def shift(state, dv):
+        return (state[0] + dv,)
+
+
+@pytest.mark.parametrize("sar, c_dac", [(Sar(), 2e-12), (Sar(c_total=4e-12), 4e-12)])
+def test_inl_of_a_single_pole_buffer(sar, c_dac):
+    # The MSB trial puts C/2 on the net with its top plate at ground, so Cnet V spreads over
+    # Cnet + C/2 (1 - 1/2) and the net is off by e1 = -V (C/4) / (Cnet + C/4) exp(-tb/tau) at
+    # the decision. The 511-512 transition moves from V/2 to (V + e1)/2, so INL(512) = 512 e1/V.
+    c_net, level, gm, bit_time = 25.1e-12, 1.195, 25.6e-12 / 30e-9, 80e-9
+    tau = (c_net + c_dac / 4) / gm
+    e1 = -level * (c_dac / 4) / (c_net + c_dac / 4) * math.exp(-bit_time / tau)
+
+    _, codes, errors = ramp_codes(SinglePole(gm), sar, c_net, level, per_code=256)
+    dnl, inl = linearity(codes, sar.units, 256)
+    assert errors[0] == pytest.approx(e1, rel=1e-3)
+    assert inl[511] == pytest.approx(512 * e1 / level, rel=0.02)
 
 
 def test_ramp_of_the_wrong_length_fails():

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -19,36 +20,27 @@ from model.sar import Sar, linearity, ramp_codes
 ROOT = Path(__file__).resolve().parents[1]
 
 TOLERANCE = 1e-3            # settling band, V
-WINDOW = 590e-9             # the DAC opens at t + 600 ns
-KICK_START = 70e-6
-KICKS = 10                  # pulses of benches/kick_train.inc
-TARGET = 1.2                # buffer input is TARGET times the divider ratio 26/30
-DIVIDER = 26 / 30
-
-# decoupling 25 pF, AC load 27 pF (DAC connected), DAC 2 pF: the macro benches' sizes
-DECOUPLING_W = "129.1u"
-LOAD_W = "134.2u"
-DAC_W = "36.5u"
-WIRE_C = "80f"
+TARGET = 1.2                # level at which the core run and the DC sweep hold VOUT
+FIRST_DECISION = Sar().bit_time
 
 BLOCK_SUPPLY = """VDD avdd 0 {vdd}
-IBIAS 0 ibias {bias:.6g}
+IBIAS 0 ibias {bias:.8g}
 """
 
 DC_DECK = """model dc: ref_buffer alone, output held, current against input error; capacitors
 .include {header}
 .include {netlist}
-{supply}VINP inp 0 {vinp:.6g}
+{supply}VINP inp 0 {vinp:.8g}
 VOUT out 0 {target}
 XBUF avdd 0 inp out out ibias 0 ref_buffer
 
 * lone capacitors, each read from its AC current
 VCDEC cdec 0 DC 0 AC 1
-XCDEC cdec 0 cap_cmim w={decoupling} l={decoupling}
+XCDEC cdec 0 cap_cmim {decoupling}
 VCLOAD cload 0 DC 0 AC 1
-XCLOAD cload 0 cap_cmim w={load} l={load}
+XCLOAD cload 0 cap_cmim {load}
 VCDAC cdac 0 DC 0 AC 1
-XCDAC cdac 0 cap_cmim w={dac} l={dac}
+XCDAC cdac 0 cap_cmim {dac}
 VCWIRE cwire 0 DC 0 AC 1
 XCWIRE cwire 0 cparasitic c={wire}
 
@@ -73,9 +65,9 @@ print c_decoupling c_load c_dac c_wire
 LOOP_DECK = """model loop: ref_buffer alone, loop gain by a Tian probe between out and fb, 27 pF
 .include {header}
 .include {netlist}
-{supply}VINP inp 0 {vinp:.6g}
+{supply}VINP inp 0 {vinp:.8g}
 XBUF avdd 0 inp out fb ibias 0 ref_buffer
-XCLOAD out 0 cap_cmim w={load} l={load}
+XCLOAD out 0 cap_cmim {load}
 VPROBE fb out DC 0 AC 0
 IPROBE 0 out DC 0 AC 0
 
@@ -114,9 +106,9 @@ BUFFER_NOISE_DECK = """model buffer noise: ref_buffer alone into 25 pF, noiseles
 .include {netlist}
 * KLU breaks .noise, so this deck goes back to the default solver
 .option sparse
-{supply}VINP inp 0 DC {vinp:.6g} AC 1
+{supply}VINP inp 0 DC {vinp:.8g} AC 1
 XBUF avdd 0 inp out out ibias 0 ref_buffer
-XCDEC out 0 cap_cmim w={decoupling} l={decoupling}
+XCDEC out 0 cap_cmim {decoupling}
 
 .control
 set num_threads=1
@@ -157,9 +149,10 @@ RSO sel_low sel_vout 1k
 RSF sel_low force 1k
 RMETER atest 0 1G
 
-* VOUT held at its level; the buffer's bias diode loads ib_buf
+* VOUT held at its level; the buffer's bias diode loads ib_buf through a sense source
 VOUT vout 0 {target}
-XMBIAS ib_buf ib_buf 0 0 sg13_hv_nmos w=4u l=4u
+VBIAS ib_buf ib_diode 0
+XMBIAS ib_diode ib_diode 0 0 sg13_hv_nmos w=4u l=4u
 
 XCORE avdd 0 vg va vb vbg vbgf vptat trim_hi trim_lo ib_ea ib_buf bg_core
 XAMP avdd 0 vb va vg ib_ea bg_erramp
@@ -176,7 +169,8 @@ set num_threads=1
 optran 0 0 0 10n 60u 0
 op
 let bufin_v = v(bufin)
-print bufin_v
+let ib_buf_a = i(vbias)
+print bufin_v ib_buf_a
 noise v(bufin) VAVDD dec 20 10 1meg
 setplot previous
 set wr_singlescale
@@ -192,9 +186,9 @@ KICK_DECK = """model kick: whole macro from an AVDD ramp, then ten 2 pF DAC kick
 .include {root}/ip/misabref.spice
 .include {tac}
 .include {root}/benches/macro_pins.inc
-.param ramp=10u tkick={kick_start}
+.param ramp={ramp} tkick={tkick}
 .csparam tkick={{tkick}}
-.csparam tstop={{tkick+{kicks}u}}
+.csparam tstop={tstop:.8g}
 
 .include {root}/benches/kick_train.inc
 
@@ -218,14 +212,86 @@ class BenchError(RuntimeError):
     """A figure that the bench cannot give."""
 
 
+@dataclass(frozen=True)
+class Sizes:
+    """Capacitors and kick timing of the macro's benches, as their files hold them."""
+
+    decoupling: str         # cap_cmim parameters, w=... l=...
+    load: str
+    dac: str
+    wire: str               # cparasitic value
+    ramp: str
+    tkick: str
+    kicks: int
+    period: float
+    connected: float
+
+    @property
+    def kick_start(self):
+        return spice.number(self.tkick)
+
+    def kick_bench(self, c_net, c_dac, v_settled):
+        return KickBench(c_net=c_net, c_dac=c_dac, v_settled=v_settled, kicks=self.kicks,
+                         period=self.period, connected=self.connected)
+
+
+def bench_line(path, pattern, what):
+    """The groups of the one line of a bench file that matches pattern. A group named n1 or
+    n2 must hold a SPICE number."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing, and it holds {what}")
+    found = list(re.finditer(pattern, path.read_text(), re.MULTILINE | re.IGNORECASE))
+    if len(found) != 1:
+        raise BenchError(f"{path.name} holds {len(found)} lines of {what} instead of one")
+    for name, text in found[0].groupdict().items():
+        if name.startswith("n"):
+            try:
+                spice.number(text)
+            except spice.SimulationError as error:
+                raise BenchError(f"{path.name}, {what}: {error}") from error
+    return found[0].groups()
+
+
+def bench_sizes(root=None):
+    benches = Path(root or ROOT) / "benches"
+    pins, train = benches / "macro_pins.inc", benches / "kick_train.inc"
+    kick, loop = benches / "kick.sp", benches / "buffer_loop.sp"
+    plates = r"(w=(?P<n1>\S+)\s+l=(?P<n2>\S+))\s*(?:;.*)?$"
+
+    decoupling, _, _ = bench_line(pins, r"^XCDEC\s+vout\s+0\s+cap_cmim\s+" + plates,
+                                  "the decoupling capacitor")
+    dac, _, _ = bench_line(train, r"^XCDAC\s+dac\s+0\s+cap_cmim\s+" + plates,
+                           "the DAC capacitor")
+    width, period, pulses = bench_line(
+        train, r"^VCONN\s+\S+\s+0\s+PULSE\(\s*\{vdd\}\s+0\s+\{tkick\}\s+\S+\s+\S+\s+"
+        r"(?P<n1>\S+)\s+(?P<n2>\S+)\s+(\d+)\s*\)", "the DAC's connecting pulse")
+    ramp, tkick = bench_line(kick, r"^\.param\s+ramp=(?P<n1>\S+)\s+tkick=(?P<n2>\S+)\s*$",
+                             "the kick start")
+    (kicks,) = bench_line(kick, r"^\s*while\s+k\s*<\s*(\d+)\s*$", "the count of kicks")
+
+    # buffer_loop sweeps the decoupling, and its second value is the 27 pF with the DAC on
+    (load,) = bench_line(loop, r"^\s*foreach\s+cw\s+\S+\s+(?P<n1>\S+)\s*$",
+                         "the decoupling sweep")
+    bench_line(loop, r"^(XCDEC)\s+out\s+0\s+cap_cmim\s+w=\{cw\}\s+l=\{cw\}\s*$",
+               "the swept decoupling")
+    (wire,) = bench_line(loop, r"^XWVOUT\s+out\s+0\s+cparasitic\s+c=(?P<n1>\S+)\s*$",
+                         "the wire load")
+
+    if int(kicks) != int(pulses):
+        raise BenchError(f"kick.sp judges {kicks} kicks and kick_train.inc fires {pulses}")
+    return Sizes(decoupling=decoupling, load=f"w={load} l={load}", dac=dac, wire=wire,
+                 ramp=ramp, tkick=tkick, kicks=int(kicks), period=spice.number(period),
+                 connected=spice.number(width))
+
+
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    return folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), temp
+    return folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
 
 
 def local_include(source, folder):
@@ -267,24 +333,35 @@ def check_level(name, value, low, high):
     return value
 
 
-def simulate(folder, header, netlist, temp):
-    """All transistor runs; the kick runs beside the block runs."""
-    vinp = TARGET * DIVIDER
-    bias = 4e-6 * (273.15 + temp) / 300.15
-    common = {
-        "header": header, "netlist": netlist, "root": ROOT, "vinp": vinp, "target": TARGET,
-        "supply": BLOCK_SUPPLY.format(vdd="{vdd}", bias=bias), "decoupling": DECOUPLING_W,
-        "load": LOAD_W, "dac": DAC_W, "wire": WIRE_C, "kicks": KICKS,
-        "kick_start": f"{KICK_START * 1e6:g}u",
-    }
+def core_levels(log):
+    """bufin and the bias current into the buffer's diode, from the core's run."""
+    bufin = check_level("block_bufin_v", spice.printed(log, "bufin_v"), 1.0, 1.1)
+    bias = spice.printed(log, "ib_buf_a")
+    if not (math.isfinite(bias) and bias > 0):
+        raise BenchError(f"bg_core delivers no bias current into ref_buffer ({bias:.4g} A)")
+    return bufin, bias
+
+
+def simulate(folder, header, netlist, sizes):
+    """All transistor runs. The core runs first, because the buffer's runs take their bias
+    current and input level from it, and the kick runs beside them."""
+    common = {"header": header, "netlist": netlist, "root": ROOT, "target": TARGET,
+              "decoupling": sizes.decoupling, "load": sizes.load, "dac": sizes.dac,
+              "wire": sizes.wire}
     tac = local_include(ROOT / "benches" / "misabref_tac.inc", folder)
-    kick = write(folder, "kick.sp", KICK_DECK.format(tac=tac, **common))
+    tstop = sizes.kick_start + sizes.kicks * sizes.period
+    kick = write(folder, "kick.sp", KICK_DECK.format(tac=tac, ramp=sizes.ramp, tkick=sizes.tkick,
+                                                    tstop=tstop, **common))
     process, log = spice.start(kick, folder)
     try:
-        logs = {}
+        core = write(folder, "noise_core.sp", CORE_NOISE_DECK.format(**common))
+        logs = {"noise_core": spice.run(core, folder)}
+        bufin, bias = core_levels(logs["noise_core"])
+        supply = BLOCK_SUPPLY.format(vdd="{vdd}", bias=bias)
         for name, deck in (("dc", DC_DECK), ("loop", LOOP_DECK),
-                           ("noise_buffer", BUFFER_NOISE_DECK), ("noise_core", CORE_NOISE_DECK)):
-            logs[name] = spice.run(write(folder, name + ".sp", deck.format(**common)), folder)
+                           ("noise_buffer", BUFFER_NOISE_DECK)):
+            text = deck.format(supply=supply, vinp=bufin, **common)
+            logs[name] = spice.run(write(folder, name + ".sp", text), folder)
     except BaseException:
         process.kill()
         process.wait()
@@ -314,7 +391,7 @@ def block_parameters(folder, logs):
                 figures["divider_tau"])
 
     check_level("block_noise_vout_v", spice.printed(logs["noise_buffer"], "vout_v"), 1.164, 1.236)
-    bufin = check_level("block_bufin_v", spice.printed(logs["noise_core"], "bufin_v"), 1.0, 1.1)
+    bufin, bias = core_levels(logs["noise_core"])
     buffer_table = spice.read_table(folder / "noise_buffer.txt",
                                     ("frequency", "onoise_spectrum", "inoise_spectrum"))
     core_table = spice.read_table(folder / "noise_core.txt", ("frequency", "onoise_spectrum"))
@@ -322,48 +399,57 @@ def block_parameters(folder, logs):
         buffer_table["frequency"], buffer_table["onoise_spectrum"],
         buffer_table["inoise_spectrum"], core_table["frequency"], core_table["onoise_spectrum"])
     noise = noise_figures(buffer_table["frequency"], buffer_density, core_density)
-    return capacitance, transfer, loop, figures, noise, {"vout": vout, "bufin": bufin}
+    levels = {"vout": vout, "bufin": bufin, "bias": bias}
+    return capacitance, transfer, loop, figures, noise, levels
 
 
-def transistor_kick(folder, log):
+def transistor_kick(folder, log, timing):
     vout = check_level("transistor_vout_v", spice.printed(log, "vout_v"), 1.164, 1.236)
     table = spice.read_table(folder / "kick.txt", ("time", "v(vout)"))
-    time, level = table["time"] - KICK_START, table["v(vout)"]
+    time, level = table["time"] - timing.kick_start, table["v(vout)"]
     before = level_at(time, level, -100e-9)
     if abs(before - vout) > 1e-6:
         raise BenchError("the kick table and the printed level disagree")
-    return kick_figures(time, level, before)
+    return kick_figures(time, level, before, timing)
 
 
-def kick_figures(time, level, before):
-    """Settling, droop and errors of every kick of a train starting at time zero."""
-    settle, droops, late = [], [], []
-    for k in range(KICKS):
-        start = k * 1e-6
-        settle.append(settling_time(time, level, start, before, TOLERANCE, WINDOW))
+def kick_figures(time, level, before, timing):
+    """Settling, droop and errors of every kick of a train starting at time zero.
+
+    Settling is judged up to 10 ns before the DAC opens, because the opening switch moves
+    the net.
+    """
+    window = timing.connected - 10e-9
+    settle, droops, early, late = [], [], [], []
+    for k in range(timing.kicks):
+        start = k * timing.period
+        settle.append(settling_time(time, level, start, before, TOLERANCE, window))
         inside = (time >= start) & (time <= start + 20e-9)
         droops.append(float(np.min(level[inside])) - before)
+        early.append(level_at(time, level, start + FIRST_DECISION) - before)
         late.append(level_at(time, level, start + 500e-9) - before)
-    end = level_at(time, level, (KICKS - 1) * 1e-6 + 950e-9) - before
+    end = level_at(time, level, (timing.kicks - 1) * timing.period + 950e-9) - before
     return {
         "settle": max(settle),
         "droop": worst(droops)[0],
+        "error_80ns": worst(early)[0],
         "error_500ns": worst(late)[0],
         "error_950ns": end,
         "level": before,
     }
 
 
-def evaluate(folder, logs):
+def evaluate(folder, logs, sizes=None):
+    if sizes is None:
+        sizes = bench_sizes()
     capacitance, transfer, loop, figures, noise, levels = block_parameters(folder, logs)
-    transistor = transistor_kick(folder, logs["kick"])
+    transistor = transistor_kick(folder, logs["kick"], sizes)
 
     buffer = Buffer(loop, transfer)
     c_net = capacitance["c_decoupling"] + capacitance["c_wire"]
-    bench = KickBench(c_net=c_net, c_dac=capacitance["c_dac"], v_settled=levels["vout"],
-                      kicks=KICKS)
+    bench = sizes.kick_bench(c_net, capacitance["c_dac"], levels["vout"])
     time, level = kick_train(buffer, bench)
-    model = kick_figures(time, level, levels["vout"])
+    model = kick_figures(time, level, levels["vout"], sizes)
     model["droop"] = -droop(levels["vout"], c_net, capacitance["c_dac"])
 
     sar = Sar()
@@ -372,11 +458,12 @@ def evaluate(folder, logs):
     lsb = levels["vout"] / sar.units
 
     # error the buffer's input sees right after a kick, and the sweep's current there
-    kick_error = transfer.balance - DIVIDER * model["droop"]
+    kick_error = transfer.balance - loop.beta * model["droop"]
 
     lines = [
         ("block_vout_v", levels["vout"]),
         ("block_bufin_v", levels["bufin"]),
+        ("block_bias_ua", levels["bias"] * 1e6),
         ("block_aol_db", 20 * math.log10(loop.dc_gain)),
         ("block_gbw_mhz", loop.gbw_hz / 1e6),
         ("block_second_pole_mhz", loop.second_pole_hz / 1e6),
@@ -388,14 +475,16 @@ def evaluate(folder, logs):
         ("transistor_vout_v", transistor["level"]),
         ("transistor_droop_mv", transistor["droop"] * 1e3),
         ("transistor_settle_ns", transistor["settle"] * 1e9),
+        ("transistor_error_80ns_mv", transistor["error_80ns"] * 1e3),
         ("transistor_error_500ns_mv", transistor["error_500ns"] * 1e3),
         ("transistor_error_950ns_mv", transistor["error_950ns"] * 1e3),
         ("model_droop_mv", model["droop"] * 1e3),
         ("model_settle_ns", model["settle"] * 1e9),
+        ("model_error_80ns_mv", model["error_80ns"] * 1e3),
         ("model_error_500ns_mv", model["error_500ns"] * 1e3),
         ("model_error_950ns_mv", model["error_950ns"] * 1e3),
-        ("settle_error_pct",
-         abs(model["settle"] - transistor["settle"]) / transistor["settle"] * 100),
+        ("settle_error_pct", difference_pct(model["settle"], transistor["settle"])),
+        ("error_80ns_diff_pct", difference_pct(model["error_80ns"], transistor["error_80ns"])),
     ]
     for index, error in enumerate(bit_errors):
         lines.append((f"model_ref_error_bit{sar.bits - 1 - index}_mv", error * 1e3))
@@ -413,16 +502,24 @@ def evaluate(folder, logs):
     return lines
 
 
+def difference_pct(model, transistor):
+    """The model's distance from the transistors' figure, in percent of the latter."""
+    if transistor == 0:
+        raise BenchError("the transistors' figure is zero, so no difference can be given")
+    return abs(model - transistor) / abs(transistor) * 100
+
+
 def main():
     try:
-        folder, header, netlist, temp = environment()
-        logs = simulate(folder, header, netlist, temp)
-        lines = evaluate(folder, logs)
+        folder, header, netlist = environment()
+        sizes = bench_sizes()
+        logs = simulate(folder, header, netlist, sizes)
+        lines = evaluate(folder, logs, sizes)
     except Exception as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    print("# block_*: block runs; transistor_*: the macro's kick run; model_*, settle_error_pct")
-    print("# and inl_lsb: the Python model on the block runs' parameters")
+    print("# block_*: block runs; transistor_*: the macro's kick run; model_*, settle_error_pct,")
+    print("# error_80ns_diff_pct and inl_lsb: the Python model on the block runs' parameters")
     for name, value in lines:
         print(f"{name} = {value:.6g}")
     return 0

@@ -18,6 +18,8 @@ FAILURES = re.compile(
     re.IGNORECASE | re.MULTILINE,
 )
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
 
 
 def start(deck, folder):
@@ -85,3 +87,11 @@ def read_table(path, columns):
             raise SimulationError(f"{path.name} has no column {name}")
         table[name] = data[:, header.index(name)]
     return table
+
+
+def number(text):
+    """A SPICE number such as 129.1u, 80f or 1meg; a unit after the scale is not accepted."""
+    found = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?", text.strip().lower())
+    if not found:
+        raise SimulationError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)

@@ -1,3 +1,5 @@
+import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -106,3 +108,126 @@ def test_bench_with_a_failed_run_prints_no_figure(tmp_path, monkeypatch, capsys)
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "exited with 1" in captured.err
+
+
+# sizes and timing from the macro's benches
+
+BENCH_FILES = ("macro_pins.inc", "kick_train.inc", "kick.sp", "buffer_loop.sp")
+
+
+@pytest.fixture
+def benches(tmp_path):
+    (tmp_path / "benches").mkdir()
+    for name in BENCH_FILES:
+        shutil.copyfile(bench.ROOT / "benches" / name, tmp_path / "benches" / name)
+    return tmp_path
+
+
+def edit(root, name, old, new):
+    path = root / "benches" / name
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+
+
+def test_sizes_are_read_from_the_benches(benches):
+    sizes = bench.bench_sizes(benches)
+    assert sizes.decoupling == "w=129.1u l=129.1u"
+    assert sizes.load == "w=134.2u l=134.2u"
+    assert sizes.dac == "w=36.5u l=36.5u"
+    assert sizes.wire == "80f"
+    assert (sizes.ramp, sizes.tkick, sizes.kick_start) == ("10u", "70u", pytest.approx(70e-6))
+    assert sizes.kicks == 10
+    assert sizes.period == pytest.approx(1e-6)
+    assert sizes.connected == pytest.approx(600e-9)
+
+
+def test_sizes_follow_the_benches(benches):
+    edit(benches, "macro_pins.inc", "cap_cmim w=129.1u l=129.1u", "cap_cmim w=140u l=140u")
+    edit(benches, "kick_train.inc", "2n 2n 600n 1u 10)", "2n 2n 500n 2u 8)")
+    edit(benches, "kick.sp", "while k < 10", "while k < 8")
+    edit(benches, "buffer_loop.sp", "foreach cw 129.1u 134.2u", "foreach cw 129.1u 150u")
+    edit(benches, "buffer_loop.sp", "cparasitic c=80f", "cparasitic c=120f")
+    sizes = bench.bench_sizes(benches)
+    assert (sizes.decoupling, sizes.load, sizes.wire) == ("w=140u l=140u", "w=150u l=150u", "120f")
+    assert (sizes.kicks, sizes.period, sizes.connected) == (8, pytest.approx(2e-6),
+                                                            pytest.approx(500e-9))
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("macro_pins.inc", "XCDEC vout 0 cap_cmim", "XCDEC vout 0 cap_mim"),
+    ("kick_train.inc", "XCDAC dac 0 cap_cmim", "* XCDAC dac 0 cap_cmim"),
+    ("kick_train.inc", "VCONN conn_in 0 PULSE", "VCONN conn_in 0 PWL"),
+    ("kick.sp", ".param ramp=10u tkick=70u", ".param ramp=10u"),
+    ("kick.sp", "while k < 10", "while k < kicks"),
+    ("buffer_loop.sp", "foreach cw 129.1u 134.2u", "foreach cw 129.1u"),
+    ("buffer_loop.sp", "cap_cmim w={cw} l={cw}", "cap_cmim w=129.1u l=129.1u"),
+    ("buffer_loop.sp", "XWVOUT out 0 cparasitic c=80f", "XWVOUT out 0 cparasitic c=80f\nXW2 a 0 c\n"
+                                                         "XWVOUT out 0 cparasitic c=80f"),
+])
+def test_bench_without_its_line_fails(benches, name, old, new):
+    edit(benches, name, old, new)
+    with pytest.raises(bench.BenchError, match=name):
+        bench.bench_sizes(benches)
+
+
+def test_garbled_size_fails(benches):
+    edit(benches, "kick_train.inc", "w=36.5u l=36.5u", "w=36.5q l=36.5u")
+    with pytest.raises(bench.BenchError, match="kick_train.inc, the DAC capacitor: '36.5q'"):
+        bench.bench_sizes(benches)
+
+
+def test_missing_bench_file_fails(benches):
+    (benches / "benches" / "kick.sp").unlink()
+    with pytest.raises(bench.BenchError, match="kick.sp is missing"):
+        bench.bench_sizes(benches)
+
+
+def test_kick_counts_that_disagree_fail(benches):
+    edit(benches, "kick.sp", "while k < 10", "while k < 9")
+    with pytest.raises(bench.BenchError, match="fires 10"):
+        bench.bench_sizes(benches)
+
+
+# the buffer's runs take the core's bias and bufin
+
+CORE_LOG = "bufin_v = 1.0415631028e+00\nib_buf_a = 1.7321000000e-05\n"
+
+
+def test_core_levels_are_read():
+    assert bench.core_levels(CORE_LOG) == (pytest.approx(1.0415631028), pytest.approx(17.321e-6))
+
+
+@pytest.mark.parametrize("log, error", [
+    ("bufin_v = 1.0415631028e+00\n", spice.SimulationError),
+    ("bufin_v = 1.0415631028e+00\nib_buf_a = -4.1e-06\n", bench.BenchError),
+    ("bufin_v = 0.2\nib_buf_a = 4.1e-06\n", bench.BenchError),
+])
+def test_core_run_without_a_bias_or_in_a_wrong_state_fails(log, error):
+    with pytest.raises(error):
+        bench.core_levels(log)
+
+
+def test_buffer_runs_take_the_core_run(tmp_path, monkeypatch):
+    order = []
+
+    def run(deck, folder):
+        order.append(deck.name)
+        return CORE_LOG if deck.name == "noise_core.sp" else "vout_v = 1.197\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "start", lambda deck, folder: (None, None))
+    monkeypatch.setattr(spice, "finish", lambda process, log, deck: "kick log")
+    monkeypatch.setattr(bench, "local_include", lambda source, folder: folder / "tac.inc")
+    logs = bench.simulate(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
+                          bench.bench_sizes())
+
+    assert order == ["noise_core.sp", "dc.sp", "loop.sp", "noise_buffer.sp"]
+    assert logs["kick"] == "kick log"
+    for name in order[1:]:
+        deck = (tmp_path / name).read_text()
+        assert "IBIAS 0 ibias 1.7321e-05\n" in deck
+        assert re.search(r"^VINP inp 0 (DC )?1.0415631", deck, re.MULTILINE)
+    kick = (tmp_path / "kick.sp").read_text()
+    assert ".param ramp=10u tkick=70u\n" in kick
+    assert ".csparam tstop=8e-05\n" in kick

@@ -300,8 +300,9 @@ INL that code-dependent reference droop gives a 10-bit SAR. It takes its paramet
 runs at the corner it runs at, and it is held against one transistor kick run of the whole
 macro. The command bench ``python3 -m model.bench`` (bench ``model`` in signoff/misabref.toml)
 writes and runs every deck itself and prints both sides. Rows model_settling and model_inl
-read its figures, at the typical corner only. A dry run of ``signoff run`` with the bench alone
-showed that signoff calls it at typical and at no other corner.
+read its figures, at the typical corner only, and model_bias_level checks the bias that the
+buffer's block runs take. A dry run of ``signoff run`` with the bench alone showed that signoff
+calls it at typical and at no other corner.
 
 Equations
 ~~~~~~~~~
@@ -347,14 +348,26 @@ SAR
    A slow ramp is 16 inputs in each LSB, each converted four times in a row so that every
    conversion starts from the state that conversions of nearly the same input leave (1, 2,
    4 and 8 repeats gave the same INL in a check at 4 inputs a code). DNL and INL come from
-   the code density with an end-point fit.
+   the code density with an end-point fit. The code density gives transitions only for a
+   monotonic converter, so a code that falls along the ramp stops the bench.
 
 Parameters
 ~~~~~~~~~~
 
 Every block run uses the bench's ngspice header and netlist from signoff, so ref_buffer is its
-extracted layout and the other blocks are schematics. Around the blocks the bench uses ideal
-sources: AVDD, a 4 uA PTAT current into ibias and the buffer input at 1.2 V times 26/30.
+extracted layout and the other blocks are schematics. The core's run goes first. It loads
+ib_buf with a copy of the buffer's bias diode through a 0 V sense source and prints that
+current (block_bias_ua) beside bufin. The buffer's three runs then get AVDD, that current
+into ibias and that level at inp from ideal sources, so a fault in the core's bias reaches
+every model figure, and model_bias_level holds the current to 3.4 to 4.6 uA around the core's
+4 uA PTAT at 27 C. The kick run goes beside them. The first model fed the buffer an ideal
+4 uA PTAT current and 1.2 V times 26/30, which no fault upstream could move.
+
+The capacitor sizes and the kick timing are read from the macro's benches, so that the model
+simulates what they simulate. benches/macro_pins.inc gives the decoupling, benches/kick_train.inc
+the DAC and its connecting pulse (600 ns of every 1 us), benches/kick.sp the kick start and the
+count of kicks, and benches/buffer_loop.sp the 27 pF AC load and the wire load on VOUT. A file
+that does not hold its line exactly once stops the bench.
 
 .. list-table::
    :header-rows: 1
@@ -370,6 +383,9 @@ sources: AVDD, a 4 uA PTAT current into ibias and the buffer input at 1.2 V time
    * - Divider doublet (fast ratio, time constant)
      - The same AC run, tap over fb, fitted with one pole and one zero from a thousandth of the
        crossover up to it
+   * - Bias current into ibias, level at inp
+     - Operating point of the core's noise run (current through a 0 V source in series with
+       the bias diode, and bufin)
    * - Cdec, Cload, Cdac, wire load
      - AC current of lone cap_cmim and cparasitic devices of the benches' sizes in the DC run
    * - Settled level of the net
@@ -384,9 +400,10 @@ the loop's time constant Cnet / (gm beta) is the one the AC run shows.
 Figures
 ~~~~~~~
 
-Model bench at typical in the CI run, extracted ref_buffer, schematic netlists of the other
-blocks. It took 1.2 CPU minutes, most of it in the kick run, which runs beside the block
-runs.
+Model bench at typical (``signoff sim signoff/misabref.toml model --corner typical``),
+extracted ref_buffer, schematic netlists of the other blocks, with the buffer's runs biased
+from the core's run. It took 63 s of wall time and 1.5 CPU minutes, most of it in the kick
+run, which runs beside the block runs.
 
 .. list-table::
    :header-rows: 1
@@ -395,36 +412,96 @@ runs.
      - Model
      - Transistors
    * - Droop at the kick (mV)
-     - -88.35 (charge sharing)
-     - -81.90 (lowest level in the first 20 ns)
+     - -88.51 (charge sharing)
+     - -81.89 (lowest level in the first 20 ns)
+   * - Error at t + 80 ns, worst of ten (mV)
+     - -28.02
+     - -28.28
+   * - error_80ns_diff_pct
+     - 0.9
+     -
    * - Settling to 1 mV, slowest of ten kicks (ns)
-     - 303.8
+     - 297.8
      - 276.2
    * - settle_error_pct
-     - 10.0
+     - 7.8
      -
    * - Error at t + 500 ns, worst of ten (mV)
-     - +0.121
+     - +0.124
      - +0.227
    * - Error at t + 950 ns after the tenth kick (mV)
-     - +0.037
+     - +0.036
      - +0.057
    * - Output noise, 10 Hz to 1 MHz (uVrms)
-     - 178.8 (buffer 45.2, core 173.0)
+     - 178.8 (buffer 45.0, core 173.0)
      -
    * - INL of a slow ramp (LSB)
-     - 3.5
+     - 3.3
      -
 
-The block runs gave A0 = 48.3 dB, GBW = 2.72 MHz into 27 pF, a second pole at 5.23 MHz, a
-phase margin of 67.9 degrees, a divider fast ratio of 0.970 with a time constant of 329 ns,
-and a sweep slope of 463 uS at the balance. The SAR model's worst reference errors at the
-decisions are -8.1, -9.2, -5.8, -3.4 and -1.9 mV for bits 9 to 5 and fall below 1 mV from
-bit 4 on. With the followers' level shifts the second pole lumps a doublet at the crossover,
-so these figures moved from the stage without input cascodes (GBW 2.58 MHz, second pole
-6.75 MHz, settling 172.4 against 184.2 ns, see Level shift bridged by too small a capacitor). The INL row is a stretch row and misses: with 80 ns bit cycles the net is still
-several mV low when the first bits are decided, and 1.17 mV on the net is one LSB at full
-scale.
+The core's run gave 4.12 uA into the bias diode and bufin at 1.0416 V. The buffer's runs then
+gave A0 = 48.5 dB, GBW = 2.79 MHz into 27 pF, a second pole at 5.32 MHz, a phase margin of
+67.8 degrees, a divider fast ratio of 0.970 with a time constant of 329 ns, and a sweep slope
+of 472 uS at the balance. With the ideal 4.0 uA of the first model the same netlists gave
+303.8 ns (10.0 percent) and 3.5 LSB. The SAR model's worst reference errors at the decisions
+are -7.8, -8.7, -5.5, -3.3 and -1.8 mV for bits 9 to 5 and fall below 1 mV from bit 4 on.
+The error at t + 80 ns is the one that sets the INL, because the SAR decides its MSB 80 ns
+after its DAC switches, and there the model is within 1 percent of the transistors. It is
+printed beside settle_error_pct and has no row.
+
+With the followers' level shifts the second pole lumps a doublet at the crossover, so these
+figures moved from the stage without input cascodes (GBW 2.58 MHz, second pole 6.75 MHz,
+settling 172.4 against 184.2 ns, see Level shift bridged by too small a capacitor). The INL
+row is a stretch row and misses: with 80 ns bit cycles the net is still several mV low when
+the first bits are decided, and 1.17 mV on the net is one LSB at full scale.
+
+What 0.25 LSB would need
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the SAR model on the block parameters of the run above with the buffer changed in two
+ways (model, evaluated in Python on that run's folder). The figures use 64 inputs a code, and
+the bench's ramp of 16 gives the same to within its 1/16 LSB step.
+
+A linear buffer with a single pole, whose time constant on the 25 pF net is tau, gives an INL
+of 0.23, 0.25 and 0.29 LSB at tau of 20.8, 21.1 and 22 ns. The first decisions set it. At the
+MSB decision the net is still off by -V (C/4) / (Cnet + C/4) exp(-80 ns / tau), and the MSB's
+transition moves by half of that, which tests/test_model.py holds as a known answer.
+
+Raising today's GBW and second pole by the same factor keeps the phase margin and compresses
+the recovery in time, but the INL does not fall steadily with the factor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - GBW and second pole
+     - Error at the MSB decision (mV)
+     - INL (LSB)
+   * - 1.0 times
+     - -7.81
+     - 3.34
+   * - 1.72 times
+     - -0.58
+     - 0.26
+   * - 2.0 times
+     - +0.43
+     - 0.19
+   * - 2.06 times
+     - +0.56
+     - 0.26
+   * - 2.1 times
+     - +0.63
+     - 0.29
+   * - 2.5 times
+     - +0.89
+     - 0.41
+   * - 3.2 times
+     - +0.51
+     - 0.23
+
+Between about 1.75 and 2.05 times the MSB decision falls near the zero crossing of the
+recovery, and beyond it the decision sees the recovery's overshoot and the divider's positive
+tail. A factor of 2.1 is therefore not enough on its own. A design aimed at this row should
+take about 3.2 times, or recover without overshoot.
 
 No static droop
 ~~~~~~~~~~~~~~~
@@ -438,8 +515,10 @@ recovery, while the error is large, and not through a standing error. The same d
 with a linear transfer of the sweep's slope also ends settled (+0.045 mV) but settles in
 206.7 ns instead of 185.6 ns, so the class-AB shape of the sweep is worth 11 % of the settling
 time (model, on the parameters of the model bench's run before the input stage and the dynamic
-cascode gates were changed). tests/test_model_kick.py holds the model to this case with those
-figures typed in.
+cascode gates were changed). Tests that typed in those figures went stale with every change of
+the circuit and judged again what model_settling judges, so the tests now hold the model to
+known answers of its own equations instead: a kick on a single-pole loop, the droop from
+charge sharing, the divider's doublet and the INL of a single-pole buffer.
 
 DC sweep against the transistor kick
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -606,12 +685,16 @@ Planted fault
 
 The fault bias_mirror_length_typo (tests/faults/bias_mirror_length_typo.patch) types bg_core's
 mirror unit for ref_buffer's bias with l=2u, the length of its cascode, instead of 8u. ib_buf
-then carries 17.3 uA instead of 4.1 uA (experiment: the core noise deck's operating point
-with a sense source in ib_buf).
-The block runs feed ref_buffer an ideal 4 uA and cannot see it, and the transistor kick can.
-In the CI run's fault check the transistors settle in 124.9 ns against the model's 172.4 ns,
-and settle_error_pct is 38.0, so model_settling fails (53.5 before the input stage and the
-dynamic cascode gates were changed).
+then carries 17.3 uA instead of 4.1 uA, and the model bench's core run prints block_bias_ua of
+17.32, so model_bias_level fails (``signoff sim`` of the model bench at typical on a patched
+copy). The buffer's runs take that current too, and the model moves with the transistors, but
+not far enough: the transistors settle in 170.0 ns against the model's 121.0 ns, and
+settle_error_pct is 28.8, so model_settling misses as well.
+
+The fault was first caught by model_settling alone (38.0 in the CI run), because the model's
+block runs fed ref_buffer an ideal 4 uA and only the transistor kick saw the fault. That catch
+came from the model's blind spot, so the block runs now take the core's bias and the fault is
+aimed at the row that checks it.
 
 Two slips were tried first on the kick deck alone. Half the width (w=2u, 2 uA) left the
 transistors 5.6 mV off at t + 590 ns, so there was no settling time and the bench exited with

@@ -141,14 +141,18 @@ and the extracted netlist gives buffer_pm_drawn of 66.4, 68.5 and 63.3 degrees,
 buffer_saturation_drawn of 117.7, 94.1 and 134.8 mV (buffer_loop) and follower_peaking_drawn of
 0.36, 0.25 and 0.43 dB (follower_loop) at typical, slow and fast.
 
-The model runs at typical on parameters from its own block runs, and the controller's rows have
-no analog corner. Each logic figure is the worse of the testbench's two runs, on the RTL and on
-a gate netlist with random flop delays.
+The model runs at typical on parameters from its own block runs, whose buffer runs take the
+bias current and input level that bg_core delivers in the model's core run. Its rows below come
+from `signoff sim signoff/misabref.toml model --corner typical` on the committed netlists, run
+after that change, and not from the CI run. The controller's rows have no analog corner. Each
+logic figure is the worse of the testbench's two runs, on the RTL and on a gate netlist with
+random flop delays.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
-| model_settling (%, settling to 1 mV, model against transistors) | 20 max | 10.0 (model 303.8 ns, transistors 276.2 ns) | model; schematic with ref_buffer extracted | model |
-| model_inl (LSB, stretch) | 0.25 max | 3.5 | model | model |
+| model_settling (%, settling to 1 mV, model against transistors) | 20 max | 7.8 (model 297.8 ns, transistors 276.2 ns) | model; schematic with ref_buffer extracted | model |
+| model_inl (LSB, stretch) | 0.25 max | 3.3 | model | model |
+| model_bias_level (uA, bg_core's bias current into the buffer in the model's core run, own) | 3.4 to 4.6 | 4.12 | schematic | model |
 | logic_bench (failed checks, select pulses included) | 0 max | 0 | RTL and gate netlist in Icarus | logic |
 | logic_reset (outputs not low while RST_N is low) | 0 max | 0 | RTL and gate netlist in Icarus | logic |
 | flow_routing (violations after detailed routing) | 0 max | 0 | routed layout | flow |
@@ -157,10 +161,14 @@ a gate netlist with random flop delays.
 | flow_setup_fast (ns, fast library, 5 percent derate, own) | 0 min | 19.41 | routed layout | flow |
 | flow_hold (ns, fast library, 5 percent derate) | 0 min | 0.138 | routed layout | flow |
 
+At t + 80 ns after each kick, where the SAR decides its MSB, the same model run gives -28.0 mV
+against the transistors' -28.3 mV (error_80ns_diff_pct 0.9, printed with no row).
+
 Four planted faults are caught, as they must be. A Miller capacitor typed ten times too small
 makes bg_loop_pm fail. bg_core's bias mirror for the buffer typed with the length of its
-cascode makes model_settling fail (78.7 percent), because the model's block runs feed the
-buffer its nominal bias. A shift register that takes frames LSB first makes logic_bench fail,
+cascode makes model_bias_level fail, because the model's core run then delivers 17.3 uA into
+the buffer's bias diode (`signoff sim` of the model bench on a patched copy, which also missed
+model_settling at 28.8 percent). A shift register that takes frames LSB first makes logic_bench fail,
 and the input array one unit short makes ref_buffer's LVS fail. The datasheet
 (doc/datasheet.rst) gives every row with its run, and the production test procedure.
 
@@ -200,9 +208,14 @@ signoff/pending lists every open row with its best figure, and each part not bui
 * The specification's own script for LU.b and the wide-metal spacing is not built; signoff's drc
   check judges both rules with the kit's deck.
 * buffer_gain (75 dB) is a stretch row; the buffer's open-loop gain is 48 to 49 dB.
-* model_inl (0.25 LSB) is a stretch row. The model predicts 3.5 LSB for a SAR whose first bit
-  decisions come 80 ns apart, because the reference is still several mV low when the first
-  bits are decided.
+* model_inl (0.25 LSB) is a stretch row. It assumes a 10-bit SAR with conventional switching
+  of a binary 2 pF array, 200 ns of acquisition and ten 80 ns bit cycles. The model predicts
+  3.3 LSB, because the reference is still several mV low when the first bits are decided. In
+  the model, a single-pole recovery would reach 0.25 LSB with a time constant of about 21 ns
+  on the net. Raising the buffer's GBW and second pole together gives no single threshold.
+  The INL is within 0.25 LSB from about 1.75 to 2.05 times today's, where the MSB decision
+  falls near the recovery's zero crossing, is about 0.3 LSB at 2.1 times and is within 0.25 LSB
+  again from about 3.2 times (model, on the block parameters of the model run above).
 * Benches that run more than one analysis in one deck (tc_trim, startup, psrr, noise) hold the
   controller in its reset view, because ngspice starts Icarus only once in a process. slew,
   mux and cm_range load their frames through the controller's RTL, and kick and dc hold that

@@ -53,6 +53,18 @@ def test_timestep_failure_is_caught():
         spice.check_log(log, "kick")
 
 
+@pytest.mark.parametrize("text, value", [("129.1u", 129.1e-6), ("80f", 80e-15), ("1meg", 1e6),
+                                         ("1M", 1e-3), ("2.5e-9", 2.5e-9), ("10", 10.0)])
+def test_spice_number_is_read_with_its_scale(text, value):
+    assert spice.number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "12x", "u", "{tkick}", "1.2.3n"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(spice.SimulationError):
+        spice.number(text)
+
+
 @pytest.mark.parametrize("value", [1.10, 1.30])
 def test_level_in_a_wrong_state_fails(value):
     with pytest.raises(bench.BenchError, match="wrong state"):

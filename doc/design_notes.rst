@@ -489,41 +489,42 @@ run, which runs beside the block runs.
      - Transistors
    * - Droop at the kick (mV)
      - -88.51 (charge sharing)
-     - -81.89 (lowest level in the first 20 ns)
+     - -82.31 (lowest level in the first 20 ns)
    * - Error at t + 80 ns, worst of ten (mV)
-     - -28.02
-     - -28.28
+     - -26.41
+     - -26.87
    * - error_80ns_diff_pct
-     - 0.9
+     - 1.7
      -
    * - Settling to 1 mV, slowest of ten kicks (ns)
-     - 297.8
-     - 276.2
+     - 279.8
+     - 258.2
    * - settle_error_pct
-     - 7.8
+     - 8.4
      -
    * - Error at t + 500 ns, worst of ten (mV)
-     - +0.124
-     - +0.227
+     - -0.022
+     - +0.075
    * - Error at t + 950 ns after the tenth kick (mV)
-     - +0.036
-     - +0.057
+     - +0.000
+     - +0.006
    * - Output noise, 10 Hz to 1 MHz (uVrms)
-     - 178.8 (buffer 45.0, core 173.0)
+     - 178.4 (buffer 44.6, core 172.8)
      -
    * - INL of a slow ramp (LSB)
-     - 3.3
+     - 3.2
      -
 
 The core's run gave 4.12 uA into the bias diode and bufin at 1.0416 V. The buffer's runs then
-gave A0 = 48.5 dB, GBW = 2.79 MHz into 27 pF, a second pole at 5.32 MHz, a phase margin of
-67.8 degrees, a divider fast ratio of 0.970 with a time constant of 329 ns, and a sweep slope
-of 472 uS at the balance. With the ideal 4.0 uA of the first model the same netlists gave
-303.8 ns (10.0 percent) and 3.5 LSB. The SAR model's worst reference errors at the decisions
-are -7.8, -8.7, -5.5, -3.3 and -1.8 mV for bits 9 to 5 and fall below 1 mV from bit 4 on.
-The error at t + 80 ns is the one that sets the INL, because the SAR decides its MSB 80 ns
-after its DAC switches, and there the model is within 1 percent of the transistors. It is
-printed beside settle_error_pct and has no row.
+gave A0 = 48.5 dB, GBW = 2.82 MHz into 27 pF, a second pole at 5.23 MHz, a phase margin of
+67.1 degrees, a divider that stays within 0.1 percent of its DC ratio up to the crossover,
+which the model takes as flat, and a sweep slope of 472 uS at the balance. Before the model took the core's bias and before XCLO was sized on
+the extraction (see Divider compensation), the CI run gave 303.8 against 276.2 ns (10.0
+percent) and 3.5 LSB, with a divider fast ratio of 0.970 and 329 ns. The SAR model's worst
+reference errors at the decisions are -7.4, -8.0, -5.2, -3.2 and -1.8 mV for bits 9 to 5 and
+fall below 1 mV from bit 4 on. The error at t + 80 ns is the one that sets the INL, because
+the SAR decides its MSB 80 ns after its DAC switches, and there the model is within 1.8
+percent of the transistors. It is printed beside settle_error_pct and has no row.
 
 With the followers' level shifts the second pole lumps a doublet at the crossover, so these
 figures moved from the stage without input cascodes (GBW 2.58 MHz, second pole 6.75 MHz,
@@ -539,7 +540,7 @@ ways (model, evaluated in Python on that run's folder). The figures use 64 input
 the bench's ramp of 16 gives the same to within its 1/16 LSB step.
 
 A linear buffer with a single pole, whose time constant on the 25 pF net is tau, gives an INL
-of 0.23, 0.25 and 0.29 LSB at tau of 20.8, 21.1 and 22 ns. The first decisions set it. At the
+of 0.20, 0.23, 0.27 and 0.28 LSB at tau of 22, 23, 23.5 and 24 ns. The first decisions set it. At the
 MSB decision the net is still off by -V (C/4) / (Cnet + C/4) exp(-80 ns / tau), and the MSB's
 transition moves by half of that, which tests/test_model.py holds as a known answer.
 
@@ -553,28 +554,34 @@ the recovery in time, but the INL does not fall steadily with the factor:
      - Error at the MSB decision (mV)
      - INL (LSB)
    * - 1.0 times
-     - -7.81
-     - 3.34
-   * - 1.72 times
-     - -0.58
-     - 0.26
-   * - 2.0 times
-     - +0.43
-     - 0.19
-   * - 2.06 times
-     - +0.56
-     - 0.26
+     - -7.40
+     - 3.16
+   * - 1.6 times
+     - -0.86
+     - 0.36
+   * - 1.7 times
+     - -0.30
+     - 0.13
+   * - 1.8 times
+     - +0.13
+     - 0.13
+   * - 1.95 times
+     - +0.58
+     - 0.25
    * - 2.1 times
-     - +0.63
-     - 0.29
+     - +0.85
+     - 0.36
    * - 2.5 times
-     - +0.89
-     - 0.41
+     - +0.97
+     - 0.42
+   * - 3.0 times
+     - +0.61
+     - 0.27
    * - 3.2 times
-     - +0.51
-     - 0.23
+     - +0.44
+     - 0.19
 
-Between about 1.75 and 2.05 times the MSB decision falls near the zero crossing of the
+Between about 1.7 and 1.95 times the MSB decision falls near the zero crossing of the
 recovery, and beyond it the decision sees the recovery's overshoot and the divider's positive
 tail. A factor of 2.1 is therefore not enough on its own. A design aimed at this row should
 take about 3.2 times, or recover without overshoot.
@@ -763,9 +770,8 @@ The fault bias_mirror_length_typo (tests/faults/bias_mirror_length_typo.patch) t
 mirror unit for ref_buffer's bias with l=2u, the length of its cascode, instead of 8u. ib_buf
 then carries 17.3 uA instead of 4.1 uA, and the model bench's core run prints block_bias_ua of
 17.32, so model_bias_level fails (``signoff sim`` of the model bench at typical on a patched
-copy). The buffer's runs take that current too, and the model moves with the transistors, but
-not far enough: the transistors settle in 170.0 ns against the model's 121.0 ns, and
-settle_error_pct is 28.8, so model_settling misses as well.
+copy). The buffer's runs take that current too, and the model now moves with the transistors:
+they settle in 169.6 ns against the model's 161.3 ns (4.9 percent), so model_settling holds.
 
 The fault was first caught by model_settling alone (38.0 in the CI run), because the model's
 block runs fed ref_buffer an ideal 4 uA and only the transistor kick saw the fault. That catch
@@ -1778,3 +1784,10 @@ Placement check inside the GDS build
    With the placement check in ``make layout``, the planted fault input_unit_dropped stopped the
    build, which signoff counts as no catch, and LVS no longer saw the fault. The check runs as
    ``make layout-check``, with its own planted faults, and input_unit_dropped still fails lvs.
+
+Model bench stopped on a flat divider
+   Once XCLO was sized on the extraction, the model bench on the copy with bias_mirror_length_typo
+   stopped with "the divider's ratio fits no doublet", which signoff counts as no catch. The
+   divider's ratio stayed within 0.1 percent of its DC value up to the crossover, and the fit of
+   a doublet to those wiggles gave a negative time constant. A ratio within 0.5 percent of its DC
+   value is now taken as a flat divider, and tests/test_model.py holds both sides of that line.

@@ -500,3 +500,41 @@ got a run or a test that would have caught it.
        equals the netlist's.
      - The extraction (coupling), lef and lvs of signoff, and the resistance check of ``make
        layout-check`` with tests/test_layout.py.
+   * - MD-1
+     - The model's buffer runs used an ideal 4 uA bias and an input of 1.2 x 26/30 typed in, so
+       no fault upstream moved a model figure, and bias_mirror_length_typo was caught only
+       through that blind spot. Capacitor sizes and the kick timing were typed twice.
+     - serious
+     - The model's core run goes first and prints the bias current into the buffer's diode
+       (a 0 V sense source) and bufin, and the buffer's runs take both. The bench reads the
+       capacitors and the kick timing from the bench files and stops on a missing or repeated
+       line.
+     - Row model_bias_level (4.12 uA at typical, 17.3 uA with the planted fault, which now
+       names this row), and the bench-file cases of tests/test_model_bench.py.
+   * - MD-2
+     - No test covered the SAR's INL. Halving the bit time, dropping the DAC load or doubling
+       the DAC capacitance left every test green.
+     - minor
+     - A known-answer test with a linear single-pole buffer, whose error at the MSB decision is
+       -V (C/4)/(Cnet + C/4) exp(-tb/tau), checks INL(512) within 2 percent at 2 and 4 pF. The
+       INL is computed only from codes that rise along the ramp.
+     - tests/test_model.py (each of the three mutations fails it).
+   * - MD-3
+     - tests/test_model_kick.py typed in transistor figures of an earlier circuit and judged the
+       20 percent settling agreement again, which is model_settling's task, and one check
+       (``abs(end - 0.177 mV) < 0.2 mV``) passed at 0.
+     - minor
+     - Replaced by known answers of the model's own equations: a kick on a two-pole linear loop,
+       the charge-sharing droop of every kick of a train, and the divider doublet's tail from
+       the exact solution of its three states.
+     - tests/test_model_kick.py.
+   * - MD-4
+     - The model was compared with the transistors only at the 1 mV settling time, not at
+       t + 80 ns, where the SAR decides its MSB and which sets the INL.
+     - minor
+     - The bench prints both errors at t + 80 ns (worst of the ten kicks) and their difference
+       beside settle_error_pct, with no row.
+     - Model bench (transistor_error_80ns_mv, model_error_80ns_mv, error_80ns_diff_pct).
+
+The planted layout fault input_unit_dropped still fails lvs, and the drawn buffer's rows hold at
+every corner of ref_buffer's configuration (CI run).

@@ -468,7 +468,7 @@ def evaluate(folder, logs, sizes=None):
         ("block_gbw_mhz", loop.gbw_hz / 1e6),
         ("block_second_pole_mhz", loop.second_pole_hz / 1e6),
         ("block_margin_deg", figures["margin_deg"]),
-        ("block_divider_fast_ratio", loop.beta_fast / loop.beta),
+        ("block_divider_fast_ratio", loop.beta_fast / loop.beta if loop.divider_tau > 0 else 1.0),
         ("block_divider_tau_ns", loop.divider_tau * 1e9),
         ("block_transfer_slope_us", transfer.slope * 1e6),
         ("block_kick_current_ua", transfer.at(kick_error) * 1e6),

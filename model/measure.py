@@ -63,13 +63,20 @@ def worst(values):
     return float(values[index]), index
 
 
+FLAT_DIVIDER = 5e-3          # the divider's ratio within this of its DC value up to crossover
+
+
 def divider_doublet(freq, beta):
     """Fit beta_low (1 + s/wz) / (1 + s/wp) to the divider's ratio; returns the ratio well
-    above the doublet and the time constant 1/wp."""
+    above the doublet and the time constant 1/wp, or 1 and 0 for a flat divider."""
     freq = np.asarray(freq, dtype=float)
     beta = np.asarray(beta, dtype=complex)
     if freq.size < 4:
         raise MeasureError("the divider fit needs four points or more")
+
+    # A compensated divider leaves only wiggles of the input gates, which fit no doublet.
+    if np.max(np.abs(np.abs(beta) / abs(beta[0]) - 1)) < FLAT_DIVIDER:
+        return 1.0, 0.0
 
     # beta (1 + j f/fp) = b0 (1 + j f/fz) is linear in b0, b0/fz and 1/fp
     columns = np.column_stack([np.ones_like(freq), 1j * freq, -1j * freq * beta])
@@ -147,7 +154,7 @@ def loop_parameters(freq, loop, beta, c_load):
         "crossover_hz": fc,
         "margin_deg": float(margin),
         "beta": beta_dc,
-        "beta_fast": beta_dc * ratio,
+        "beta_fast": beta_dc * ratio if divider_tau > 0 else 0.0,
         "divider_tau": divider_tau,
         "gm": 2 * math.pi * gbw * c_load,
     }

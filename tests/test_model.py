@@ -189,6 +189,21 @@ def test_loop_parameters_of_a_two_pole_loop():
     assert 60 < found["margin_deg"] < 90
 
 
+@pytest.mark.parametrize("ratio", [0.9975, 1.0025])
+def test_loop_parameters_take_a_nearly_flat_divider_as_flat(ratio):
+    freq, loop, beta = two_pole_loop(ratio=ratio)
+    found = loop_parameters(freq, loop, beta, 27e-12)
+    assert (found["beta_fast"], found["divider_tau"]) == (0.0, 0.0)
+    assert found["beta"] == pytest.approx(0.8667, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio", [0.99, 1.01])
+def test_loop_parameters_fit_a_doublet_just_off_flat(ratio):
+    found = loop_parameters(*two_pole_loop(ratio=ratio)[:3], 27e-12)
+    assert found["beta_fast"] / found["beta"] == pytest.approx(ratio, abs=1e-3)
+    assert found["divider_tau"] == pytest.approx(350e-9, rel=0.05)
+
+
 def test_loop_parameters_tell_second_poles_apart():
     near = loop_parameters(*two_pole_loop(f2=4e6)[:3], 27e-12)
     far = loop_parameters(*two_pole_loop(f2=16e6)[:3], 27e-12)

@@ -170,13 +170,14 @@ random flop delays.
 At t + 80 ns after each kick, where the SAR decides its MSB, the same model run gives -28.0 mV
 against the transistors' -28.3 mV (error_80ns_diff_pct 0.9, printed with no row).
 
-Four planted faults are caught, as they must be. A Miller capacitor typed ten times too small
+Six planted faults are caught, as they must be. A Miller capacitor typed ten times too small
 makes bg_loop_pm fail. bg_core's bias mirror for the buffer typed with the length of its
 cascode makes model_bias_level fail, because the model's core run then delivers 17.3 uA into
-the buffer's bias diode (`signoff sim` of the model bench on a patched copy, which also missed
-model_settling at 28.8 percent). A shift register that takes frames LSB first makes logic_bench fail,
-and the input array one unit short makes ref_buffer's LVS fail. The datasheet
-(doc/datasheet.rst) gives every row with its run, and the production test procedure.
+the buffer's bias diode. A shift register that takes frames LSB first makes logic_bench fail.
+The input array one unit short makes ref_buffer's LVS fail and `make layout-check` report the
+missing finger, and a riser from the AVSS rail at the row's far end makes `make layout-check`
+fail. The datasheet (doc/datasheet.rst) gives every row with its run, and the production test
+procedure.
 
 ## Use
 
@@ -216,12 +217,13 @@ signoff/pending lists every open row with its best figure, and each part not bui
 * buffer_gain (75 dB) is a stretch row; the buffer's open-loop gain is 48 to 49 dB.
 * model_inl (0.25 LSB) is a stretch row. It assumes a 10-bit SAR with conventional switching
   of a binary 2 pF array, 200 ns of acquisition and ten 80 ns bit cycles. The model predicts
-  3.3 LSB, because the reference is still several mV low when the first bits are decided. In
-  the model, a single-pole recovery would reach 0.25 LSB with a time constant of about 21 ns
+  3.2 LSB, because the reference is still several mV low when the first bits are decided. In
+  the model, a single-pole recovery would reach 0.25 LSB with a time constant of about 23 ns
   on the net. Raising the buffer's GBW and second pole together gives no single threshold.
-  The INL is within 0.25 LSB from about 1.75 to 2.05 times today's, where the MSB decision
-  falls near the recovery's zero crossing, is about 0.3 LSB at 2.1 times and is within 0.25 LSB
-  again from about 3.2 times (model, on the block parameters of the model run above).
+  The INL is within 0.25 LSB from about 1.7 to 1.95 times today's, where the MSB decision
+  falls near the recovery's zero crossing, is 0.27 to 0.42 LSB from 2 to 3 times and is
+  within 0.25 LSB again from about 3.2 times (model, on the block parameters of the model run
+  above).
 * Benches that run more than one analysis in one deck (tc_trim, startup, psrr, noise) hold the
   controller in its reset view, because ngspice starts Icarus only once in a process. slew,
   mux and cm_range load their frames through the controller's RTL, and kick and dc hold that

@@ -554,32 +554,32 @@ the recovery in time, but the INL does not fall steadily with the factor:
      - Error at the MSB decision (mV)
      - INL (LSB)
    * - 1.0 times
-     - -7.40
-     - 3.16
+     - -7.42
+     - 3.17
    * - 1.6 times
-     - -0.86
-     - 0.36
+     - -0.87
+     - 0.38
    * - 1.7 times
-     - -0.30
-     - 0.13
+     - -0.31
+     - 0.14
    * - 1.8 times
-     - +0.13
+     - +0.12
      - 0.13
    * - 1.95 times
      - +0.58
      - 0.25
    * - 2.1 times
-     - +0.85
+     - +0.86
      - 0.36
    * - 2.5 times
-     - +0.97
+     - +0.98
      - 0.42
    * - 3.0 times
-     - +0.61
+     - +0.62
      - 0.27
    * - 3.2 times
-     - +0.44
-     - 0.19
+     - +0.46
+     - 0.20
 
 Between about 1.7 and 1.95 times the MSB decision falls near the zero crossing of the
 recovery, and beyond it the decision sees the recovery's overshoot and the divider's positive

@@ -535,13 +535,13 @@ the first bits are decided, and 1.17 mV on the net is one LSB at full scale.
 What 0.25 LSB would need
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-We ran the SAR model on the block parameters of the run above with the buffer changed in two
+The SAR model was run on the block parameters of the run above with the buffer changed in two
 ways (model, evaluated in Python on that run's folder). The figures use 64 inputs a code, and
 the bench's ramp of 16 gives the same to within its 1/16 LSB step.
 
 A linear buffer with a single pole, whose time constant on the 25 pF net is tau, gives an INL
-of 0.20, 0.23, 0.27 and 0.28 LSB at tau of 22, 23, 23.5 and 24 ns. The first decisions set it. At the
-MSB decision the net is still off by -V (C/4) / (Cnet + C/4) exp(-80 ns / tau), and the MSB's
+of 0.20, 0.23, 0.27 and 0.28 LSB at tau of 22, 23, 23.5 and 24 ns. The first decisions set
+it. At the MSB decision the net is still off by -V (C/4) / (Cnet + C/4) exp(-80 ns / tau), and the MSB's
 transition moves by half of that, which tests/test_model.py holds as a known answer.
 
 Raising today's GBW and second pole by the same factor keeps the phase margin and compresses

@@ -269,7 +269,8 @@ riser from the avss rail at the row's far end.
 
 Supply returns
    The largest current the block returns is the force-mode current, about 0.53 mA steady and
-   0.75 mA while the output slews down at slow. The check takes 1 mA and the kit's maximum DC
+   0.75 mA while the output slews down at slow (the review's reading, DB-1 in
+   doc/design_review.rst). The check takes 1 mA and the kit's maximum DC
    current densities (SG13G2 Process Specification, Maximum Current Densities): 1 mA/um in
    Metal1, 2 mA/um in Metal2, 0.36 mA in a Metal1 line of 0.16 to 0.36 um and 0.4 mA a via. In
    the first layout the whole NMOS row reached the avss track through one 0.2 um Metal2 riser

@@ -305,6 +305,12 @@ R_large segments
 
 The block is 537.3 x 101.9 um (``make layout``).
 
+In the CI run of these changes, psrr at slow fell from 77.8 to 68.9 dB, and vbg's own
+rejection at slow from 63.3 to 61.2 dB (psrr, slow, the same run on the netlists before and
+after, ``signoff sim``). VOUT's ripple at 10 kHz lies below vbg's, so it is the difference of
+two paths and moves with small changes in either. The cause within the changes was not traced.
+At fast, the worst corner, psrr moved from 59.0 to 57.2 dB against its 45 dB limit.
+
 Simulator practice
 ------------------
 
@@ -1256,6 +1262,13 @@ three minutes. ``make signoff`` now starts the drawn buffer's configuration at t
 priority, so that its runs take the cores that the macro leaves idle. The next two clean-clone
 runs took 19 min 1 s (134 CPU minutes) and 18 min 33 s (132 CPU minutes) with every figure the
 same, the macro's spec check 902 s against 981 s before.
+
+The repairs of the drawn buffer (see Drawn buffer) split XMPO, XMNO, XMPX, XMPY, XM2A and XM2B
+into 4 um fingers, 16 more devices in every macro run. Two copies of tc_trim's typical runs,
+one on the netlists before and one after, side by side with the same load, took 264 and 278 s
+a run, about 5 percent more. The clean-clone CI run of those repairs took 21 min 29 s, the
+macro's spec check 1043 s and its planted faults 234 s, of which the Miller capacitor fault's
+bg_loop at slow took 180 s.
 
 Corner crossings
 ----------------

@@ -101,63 +101,62 @@ design reviews.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| kick_error (mV, 500 ns after each 2 pF kick) | 1 max | 0.226 | 0.116 | 0.271 | kick |
-| kick error 80 ns after each kick (mV, printed, no row) | | 28.3 | 37.8 | 20.6 | kick |
+| kick_error (mV, 500 ns after each 2 pF kick) | 1 max | 0.074 | 0.118 | 0.144 | kick |
+| kick error 80 ns after each kick (mV, printed, no row) | | 26.9 | 36.7 | 19.0 | kick |
 | vout_typical, vout_corners (V) | 1.188 to 1.212 at typical, 1.164 to 1.236 | 1.1970 | 1.2005 | 1.1898 | kick |
 | supply_current (uA, typical only) | 80 max | 70.8 | 51.0 | 102.3 | kick |
 | kick_drift (mV over 9.5 us before the kicks, own) | 0.1 max | 0.026 | 0.056 | 0.005 | kick |
-| slew_rate (V/us, 10 to 90 percent, slow only) | 10 min | | 14.2 | | slew |
+| slew_rate (V/us, 10 to 90 percent, slow only) | 10 min | | 13.9 | | slew |
 | slew_force_level (mV, VOUT against the divider's gain times ATEST before the step, slow only, own) | 10 max | | 0.46 | | slew |
-| buffer_pm (deg, 25 and 27 pF) | 60 min | 66.4 | 68.5 | 63.3 | buffer_loop |
-| buffer_saturation (mV, least VDS - VDSAT over the input stage, own) | 0 min | 117.7 | 94.1 | 134.8 | buffer_loop |
-| follower_peaking (dB, each follower's own loop, at rest and at both 77 mV input steps, own) | 2.3 max | 0.36 | 0.25 | 0.43 | follower_loop |
-| follower_step_level (mV, tap against bufin less the intended step, own) | 5 max | 0.0006 | 0.0003 | 0.0026 | follower_loop |
-| follower_response_level (kOhm, da's response to the current into ha at 1 kHz, own) | 20 to 200 | 51.2 to 63.1 | 56.7 to 73.3 | 49.3 to 58.7 | follower_loop |
-| buffer_pm_force (deg, inputs 0.8, 1.2, 1.6 V, own) | 60 min | 75.1 | 76.4 | 71.4 | buffer_force |
+| buffer_pm (deg, 25 and 27 pF) | 60 min | 65.6 | 67.9 | 62.4 | buffer_loop |
+| buffer_saturation (mV, least VDS - VDSAT over the input stage, own) | 0 min | 116.3 | 92.9 | 133.0 | buffer_loop |
+| follower_peaking (dB, each follower's own loop, at rest and at both 77 mV input steps, own) | 2.3 max | 0.35 | 0.25 | 0.42 | follower_loop |
+| follower_step_level (mV, tap against bufin less the intended step, own) | 5 max | 0.0003 | 0.0003 | 0.0029 | follower_loop |
+| follower_response_level (kOhm, da's response to the current into ha at 1 kHz, own) | 20 to 200 | 51.5 to 63.8 | 57.0 to 74.1 | 49.7 to 59.4 | follower_loop |
+| buffer_pm_force (deg, inputs 0.8, 1.2, 1.6 V, own) | 60 min | 74.4 | 75.8 | 70.7 | buffer_force |
 | buffer_gain (dB, stretch) | 75 min | 48.5 | 48.2 | 48.5 | buffer_loop |
 | bg_loop_pm (deg) | 45 min | 67.0 | 73.9 | 62.0 | bg_loop |
 | startup (us, 10 us ramp) | 200 max | 20.8 | 28.4 | 14.4 | startup |
-| startup_slow_ramp (us, 1 ms ramp) | 1200 max | 528 | 631 | 511 | startup |
+| startup_slow_ramp (us, 1 ms ramp) | 1200 max | 529 | 631 | 511 | startup |
 | startup_vout (V, both ramps and supply orders, own) | 1.164 to 1.236 | 1.1970 | 1.2004 | 1.1898 | startup |
 | tc (ppm/C after trim, worst of 3.0, 3.3, 3.6 V) | 60 max | 14.2 | 10.7 | 13.2 | tc_trim |
-| psrr (dB at 10 kHz) | 45 min | 87.6 | 77.8 | 59.0 | psrr |
-| noise (uVrms, 10 Hz to 1 MHz, typical only) | 300 max | 176.5 | | | noise |
-| buffer_window (mV from V0, own) | 100 min | 161.6 | 134.9 | 179.9 | cm_range |
+| psrr (dB at 10 kHz) | 45 min | 87.1 | 68.9 | 57.2 | psrr |
+| noise (uVrms, 10 Hz to 1 MHz, typical only) | 300 max | 177.5 | | | noise |
+| buffer_window (mV from V0, own) | 100 min | 156.6 | 134.9 | 174.9 | cm_range |
 | force_tracking (mV, own) | 10 max | 4.6 | 4.4 | 7.7 | cm_range |
-| cm_range_force_level (mV, VOUT against the divider's gain times ATEST at 0.8 V, own) | 10 max | 0.82 | 0.26 | 4.56 | cm_range |
+| cm_range_force_level (mV, VOUT against the divider's gain times ATEST at 0.8 V, own) | 10 max | 0.83 | 0.25 | 4.59 | cm_range |
 | mux_observe_recovery (us, observe VBG entered from 0 V behind 100 pF, own) | 100 max | 0 | 0 | 0 | mux |
 | mux_observe_vbg_level (V, ATEST in observe VBG, own) | 1.0 to 1.1 | 1.0413 | 1.0443 | 1.0347 | mux |
 | mux_observe_exit (us, observe VBG to normal, own) | 100 max | 0 | 0 | 0 | mux |
 | mux_vbg_release (mV, vbg with ATEST driven after observe VBG, own) | 1 max | 0.003 | 0.0005 | 0.0005 | mux |
 | mux_observe_vout (mV, ATEST against VOUT in observe VOUT, own) | 1 max | 0.012 | 0.011 | 0.012 | mux |
 | mux_normal_level (mV, VOUT in normal mode with ATEST driven, own) | 1 max | 0.009 | 0.007 | 0.001 | mux |
-| mux_force_level (mV, VOUT against the divider's gain times ATEST, 0.8 to 1.6 V, own) | 10 max | 2.58 | 3.33 | 4.76 | mux |
-| mux_force_exit (us, force left with ATEST driven at 0.8 V, own) | 100 max | 8.6 | 13.1 | 5.1 | mux |
+| mux_force_level (mV, VOUT against the divider's gain times ATEST, 0.8 to 1.6 V, own) | 10 max | 2.55 | 3.32 | 4.78 | mux |
+| mux_force_exit (us, force left with ATEST driven at 0.8 V, own) | 100 max | 8.7 | 13.3 | 5.2 | mux |
 
 The mismatch rows use 30 samples with fixed seeds at the typical corner, judged at mean plus
 and minus three sigma.
 
 | Row | Limit | Mean | Sigma | Mean +- 3 sigma | Bench |
 |---|---|---|---|---|---|
-| tc_mismatch (ppm/C) | 60 max | 19.2 | 10.07 | 49.5 | tc_trim |
-| vout_untrimmed (V, code 16) | 1.152 to 1.248 | 1.191 | 0.0115 | 1.157 to 1.225 | dc |
+| tc_mismatch (ppm/C) | 60 max | 17.8 | 8.79 | 44.2 | tc_trim |
+| vout_untrimmed (V, code 16) | 1.152 to 1.248 | 1.192 | 0.0115 | 1.158 to 1.227 | dc |
 
 The drawn buffer has its own configuration, signoff/ref_buffer.toml. Its DRC and LVS are clean,
-and the extracted netlist gives buffer_pm_drawn of 66.4, 68.5 and 63.3 degrees,
-buffer_saturation_drawn of 117.7, 94.1 and 134.8 mV (buffer_loop) and follower_peaking_drawn of
-0.36, 0.25 and 0.43 dB (follower_loop) at typical, slow and fast.
+and the extracted netlist gives buffer_pm_drawn of 65.6, 67.9 and 62.4 degrees,
+buffer_saturation_drawn of 116.3, 92.9 and 133.0 mV (buffer_loop) and follower_peaking_drawn of
+0.35, 0.25 and 0.42 dB (follower_loop) at typical, slow and fast. Its layout check and three
+planted faults (one for lvs, two for the layout check) pass.
 
 The model runs at typical on parameters from its own block runs, whose buffer runs take the
-bias current and input level that bg_core delivers in the model's core run. Its rows below come
-from `signoff sim signoff/misabref.toml model --corner typical` on the committed netlists, run
-after that change, and not from the CI run. The controller's rows have no analog corner. Each
+bias current and input level that bg_core delivers in the model's core run. The controller's rows have no analog corner. Each
 logic figure is the worse of the testbench's two runs, on the RTL and on a gate netlist with
 random flop delays.
 
 | Row | Limit | Figure | Source | Bench |
 |---|---|---|---|---|
-| model_settling (%, settling to 1 mV, model against transistors) | 20 max | 7.8 (model 297.8 ns, transistors 276.2 ns) | model; schematic with ref_buffer extracted | model |
-| model_inl (LSB, stretch) | 0.25 max | 3.3 | model | model |
+| model_settling (%, settling to 1 mV, model against transistors) | 20 max | 8.4 (model 279.8 ns, transistors 258.2 ns) | model; schematic with ref_buffer extracted | model |
+| model_inl (LSB, stretch) | 0.25 max | 3.2 | model | model |
 | model_bias_level (uA, bg_core's bias current into the buffer in the model's core run, own) | 3.4 to 4.6 | 4.12 | schematic | model |
 | logic_bench (failed checks, select pulses included) | 0 max | 0 | RTL and gate netlist in Icarus | logic |
 | logic_reset (outputs not low while RST_N is low) | 0 max | 0 | RTL and gate netlist in Icarus | logic |
@@ -167,8 +166,8 @@ random flop delays.
 | flow_setup_fast (ns, fast library, 5 percent derate, own) | 0 min | 19.41 | routed layout | flow |
 | flow_hold (ns, fast library, 5 percent derate) | 0 min | 0.138 | routed layout | flow |
 
-At t + 80 ns after each kick, where the SAR decides its MSB, the same model run gives -28.0 mV
-against the transistors' -28.3 mV (error_80ns_diff_pct 0.9, printed with no row).
+At t + 80 ns after each kick, where the SAR decides its MSB, the same model run gives -26.4 mV
+against the transistors' -26.9 mV (error_80ns_diff_pct 1.7, printed with no row).
 
 Six planted faults are caught, as they must be. A Miller capacitor typed ten times too small
 makes bg_loop_pm fail. bg_core's bias mirror for the buffer typed with the length of its

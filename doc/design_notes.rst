@@ -439,8 +439,8 @@ Parameters
 
 Every block run uses the bench's ngspice header and netlist from signoff, so ref_buffer is its
 extracted layout and the other blocks are schematics. The core's run goes first. It loads
-ib_buf with a copy of the buffer's bias diode through a 0 V sense source and prints that
-current (block_bias_ua) beside bufin. The buffer's three runs then get AVDD, that current
+ib_buf with a copy of the buffer's bias diode XMNB, its size read from ip/ref_buffer.spice,
+through a 0 V sense source and prints that current (block_bias_ua) beside bufin. The buffer's three runs then get AVDD, that current
 into ibias and that level at inp from ideal sources, so a fault in the core's bias reaches
 every model figure, and model_bias_level holds the current to 3.4 to 4.6 uA around the core's
 4 uA PTAT at 27 C. The kick run goes beside them. The first model fed the buffer an ideal

@@ -152,7 +152,7 @@ RMETER atest 0 1G
 * VOUT held at its level; the buffer's bias diode loads ib_buf through a sense source
 VOUT vout 0 {target}
 VBIAS ib_buf ib_diode 0
-XMBIAS ib_diode ib_diode 0 0 sg13_hv_nmos w=4u l=4u
+XMBIAS ib_diode ib_diode 0 0 sg13_hv_nmos {bias_diode}
 
 XCORE avdd 0 vg va vb vbg vbgf vptat trim_hi trim_lo ib_ea ib_buf bg_core
 XAMP avdd 0 vb va vg ib_ea bg_erramp
@@ -225,6 +225,7 @@ class Sizes:
     kicks: int
     period: float
     connected: float
+    bias_diode: str         # ref_buffer's XMNB, w=... l=...
 
     @property
     def kick_start(self):
@@ -278,11 +279,16 @@ def bench_sizes(root=None):
     (wire,) = bench_line(loop, r"^XWVOUT\s+out\s+0\s+cparasitic\s+c=(?P<n1>\S+)\s*$",
                          "the wire load")
 
+    # the core's run loads ib_buf with a copy of the buffer's bias diode
+    diode, _, _ = bench_line(Path(root or ROOT) / "ip" / "ref_buffer.spice",
+                             r"^XMNB\s+ibias\s+ibias\s+avss\s+avss\s+sg13_hv_nmos\s+" + plates,
+                             "the buffer's bias diode")
+
     if int(kicks) != int(pulses):
         raise BenchError(f"kick.sp judges {kicks} kicks and kick_train.inc fires {pulses}")
     return Sizes(decoupling=decoupling, load=f"w={load} l={load}", dac=dac, wire=wire,
                  ramp=ramp, tkick=tkick, kicks=int(kicks), period=spice.number(period),
-                 connected=spice.number(width))
+                 connected=spice.number(width), bias_diode=diode)
 
 
 def environment():
@@ -347,7 +353,7 @@ def simulate(folder, header, netlist, sizes):
     current and input level from it, and the kick runs beside them."""
     common = {"header": header, "netlist": netlist, "root": ROOT, "target": TARGET,
               "decoupling": sizes.decoupling, "load": sizes.load, "dac": sizes.dac,
-              "wire": sizes.wire}
+              "wire": sizes.wire, "bias_diode": sizes.bias_diode}
     tac = local_include(ROOT / "benches" / "misabref_tac.inc", folder)
     tstop = sizes.kick_start + sizes.kicks * sizes.period
     kick = write(folder, "kick.sp", KICK_DECK.format(tac=tac, ramp=sizes.ramp, tkick=sizes.tkick,

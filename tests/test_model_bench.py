@@ -130,13 +130,15 @@ BENCH_FILES = ("macro_pins.inc", "kick_train.inc", "kick.sp", "buffer_loop.sp")
 @pytest.fixture
 def benches(tmp_path):
     (tmp_path / "benches").mkdir()
+    (tmp_path / "ip").mkdir()
     for name in BENCH_FILES:
         shutil.copyfile(bench.ROOT / "benches" / name, tmp_path / "benches" / name)
+    shutil.copyfile(bench.ROOT / "ip" / "ref_buffer.spice", tmp_path / "ip" / "ref_buffer.spice")
     return tmp_path
 
 
 def edit(root, name, old, new):
-    path = root / "benches" / name
+    path = root / ("ip" if name.endswith(".spice") else "benches") / name
     text = path.read_text()
     assert text.count(old) == 1
     path.write_text(text.replace(old, new))
@@ -152,6 +154,7 @@ def test_sizes_are_read_from_the_benches(benches):
     assert sizes.kicks == 10
     assert sizes.period == pytest.approx(1e-6)
     assert sizes.connected == pytest.approx(600e-9)
+    assert sizes.bias_diode == "w=4u l=4u"
 
 
 def test_sizes_follow_the_benches(benches):
@@ -160,7 +163,10 @@ def test_sizes_follow_the_benches(benches):
     edit(benches, "kick.sp", "while k < 10", "while k < 8")
     edit(benches, "buffer_loop.sp", "foreach cw 129.1u 134.2u", "foreach cw 129.1u 150u")
     edit(benches, "buffer_loop.sp", "cparasitic c=80f", "cparasitic c=120f")
+    edit(benches, "ref_buffer.spice", "XMNB ibias ibias avss avss sg13_hv_nmos w=4u l=4u",
+         "XMNB ibias ibias avss avss sg13_hv_nmos w=8u l=2u")
     sizes = bench.bench_sizes(benches)
+    assert sizes.bias_diode == "w=8u l=2u"
     assert (sizes.decoupling, sizes.load, sizes.wire) == ("w=140u l=140u", "w=150u l=150u", "120f")
     assert (sizes.kicks, sizes.period, sizes.connected) == (8, pytest.approx(2e-6),
                                                             pytest.approx(500e-9))
@@ -176,6 +182,7 @@ def test_sizes_follow_the_benches(benches):
     ("buffer_loop.sp", "cap_cmim w={cw} l={cw}", "cap_cmim w=129.1u l=129.1u"),
     ("buffer_loop.sp", "XWVOUT out 0 cparasitic c=80f", "XWVOUT out 0 cparasitic c=80f\nXW2 a 0 c\n"
                                                          "XWVOUT out 0 cparasitic c=80f"),
+    ("ref_buffer.spice", "XMNB ibias ibias avss avss", "XMNB ibias ibias avss 0"),
 ])
 def test_bench_without_its_line_fails(benches, name, old, new):
     edit(benches, name, old, new)

@@ -1266,9 +1266,9 @@ same, the macro's spec check 902 s against 981 s before.
 The repairs of the drawn buffer (see Drawn buffer) split XMPO, XMNO, XMPX, XMPY, XM2A and XM2B
 into 4 um fingers, 16 more devices in every macro run. Two copies of tc_trim's typical runs,
 one on the netlists before and one after, side by side with the same load, took 264 and 278 s
-a run, about 5 percent more. The clean-clone CI run of those repairs took 21 min 29 s, the
-macro's spec check 1043 s and its planted faults 234 s, of which the Miller capacitor fault's
-bg_loop at slow took 180 s.
+a run, about 5 percent more. Two clean-clone CI runs of those repairs took 21 min 29 s and
+20 min 35 s with identical figures, the macro's spec check 1043 and 994 s and its planted faults
+234 and 231 s. In the first, the Miller capacitor fault's bg_loop at slow took 180 s of them.
 
 Corner crossings
 ----------------

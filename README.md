@@ -145,8 +145,8 @@ and minus three sigma.
 The drawn buffer has its own configuration, signoff/ref_buffer.toml. Its DRC and LVS are clean,
 and the extracted netlist gives buffer_pm_drawn of 65.6, 67.9 and 62.4 degrees,
 buffer_saturation_drawn of 116.3, 92.9 and 133.0 mV (buffer_loop) and follower_peaking_drawn of
-0.35, 0.25 and 0.42 dB (follower_loop) at typical, slow and fast. Its layout check and three
-planted faults (one for lvs, two for the layout check) pass.
+0.35, 0.25 and 0.42 dB (follower_loop) at typical, slow and fast. Its layout check passes, and its three
+planted faults (one for lvs, two for the layout check) are caught.
 
 The model runs at typical on parameters from its own block runs, whose buffer runs take the
 bias current and input level that bg_core delivers in the model's core run. The controller's rows have no analog corner. Each

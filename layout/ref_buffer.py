@@ -159,9 +159,9 @@ class Layout:
         n_right, n_tall = self.draw_row(cv_n, nmos, "avss", "nmosHV", 0.0)
         self.rail(cv_n, RAIL_PIN_X, n_right + 1.0, "avss", "ptap")
         # the divider's own return, from the channel down to the rail at the pin
-        point = cv_n.point(-0.7, -RAIL_GAP - 0.2)
+        point = cv_n.point(RAIL_PIN_X + 0.3, -RAIL_GAP - 0.2)
         self.risers.append((point.x, point.y, "avss", "below"))
-        self.rail_risers.append(("avss", 0.3))
+        self.rail_risers.append(("avss", point.x - RAIL_PIN_X))
         cv_n.rect("ThickGateOx", -0.6, -0.6, n_right + 0.6, n_tall + 1.0)
         channel0 = y_n + n_tall + 1.6
 

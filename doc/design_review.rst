@@ -538,3 +538,22 @@ got a run or a test that would have caught it.
 
 The planted layout fault input_unit_dropped still fails lvs, and the drawn buffer's rows hold at
 every corner of ref_buffer's configuration (CI run).
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DOC-1
+     - slew's 1 kOhm source went unnamed, observe VBG claimed VOUT held for any stay, and
+       kick_error omitted its ten kicks from rest.
+     - minor
+     - README and datasheet state each bound.
+     - slew and kick testbenches.

@@ -552,8 +552,8 @@ Review of the documents
      - Fix, or reason for none
      - Covered by
    * - DOC-1
-     - slew's 1 kOhm source went unnamed, observe VBG claimed VOUT held for any stay, and
-       kick_error omitted its ten kicks from rest.
+     - slew's source was unnamed, observe VBG held VOUT for any stay, and kick_error hid its
+       ten kicks from rest.
      - minor
      - README and datasheet state each bound.
-     - slew and kick testbenches.
+     - No testbench runs the tester's step, a longer stay or a longer train.

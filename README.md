@@ -64,7 +64,8 @@ selects low while it is low, so it must be low while DVDD ramps.
 Observe modes connect vbg, vptat or VOUT to ATEST, and force mode drives bufin from ATEST (0.8 to
 1.6 V). Observe VBG also opens the path from the filter to the buffer, and bufin holds its level
 on 8 pF, so VOUT stays within 1 mV while the tester loads vbg for the production test's 100 us
-wait. The hold leaks, so a longer stay in observe VBG at 125 C moves VOUT out of that window.
+wait. The hold leaks, so a longer stay in observe VBG at 125 C, which no testbench runs, moves
+VOUT out of that window.
 
 ## Layout
 
@@ -102,12 +103,12 @@ design reviews.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| kick_error (mV, 500 ns after each 2 pF kick, worst of ten kicks after rest, the error still grows over a longer train) | 1 max | 0.074 | 0.118 | 0.144 | kick |
+| kick_error (mV, 500 ns after each 2 pF kick, worst of ten kicks after rest, the error still grows over a longer train, which no testbench runs) | 1 max | 0.074 | 0.118 | 0.144 | kick |
 | kick error 80 ns after each kick (mV, printed, no row) | | 26.9 | 36.7 | 19.0 | kick |
 | vout_typical, vout_corners (V) | 1.188 to 1.212 at typical, 1.164 to 1.236 | 1.1970 | 1.2005 | 1.1898 | kick |
 | supply_current (uA, typical only) | 80 max | 70.8 | 51.0 | 102.3 | kick |
 | kick_drift (mV over 9.5 us before the kicks, own) | 0.1 max | 0.026 | 0.056 | 0.005 | kick |
-| slew_rate (V/us, 10 to 90 percent, slow only, ATEST stepped in 5 ns through 1 kOhm with no capacitance at the pin beyond the macro's own. A step through the production tester's 1 kOhm and 100 pF is slowed by the tester and fails the row, so this is not a production measurement) | 10 min | | 13.9 | | slew |
+| slew_rate (V/us, 10 to 90 percent, slow only, ATEST stepped in 5 ns through 1 kOhm with no capacitance at the pin beyond the macro's own. A step through the production tester's 1 kOhm and 100 pF, which no testbench runs, is slowed by the tester and fails the row, so this is not a production measurement) | 10 min | | 13.9 | | slew |
 | slew_force_level (mV, VOUT against the divider's gain times ATEST before the step, slow only, own) | 10 max | | 0.46 | | slew |
 | buffer_pm (deg, 25 and 27 pF) | 60 min | 65.6 | 67.9 | 62.4 | buffer_loop |
 | buffer_saturation (mV, least VDS - VDSAT over the input stage, own) | 0 min | 116.3 | 92.9 | 133.0 | buffer_loop |
